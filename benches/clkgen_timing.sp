@@ -1,25 +1,25 @@
 * caudsm_clkgen timing
 
-* supply
+* feed the supply through 1 ohm
 vsupply vsupply 0 {vdd}
 rsupply vsupply vddd 1
 
-* clock from 50 ohm, 50 % rise of cycle k at 5.1 ns + k * 62.5 ns
+* drive clk through 50 ohm, cycle k crosses 50 % at 5.1 ns + k * 62.5 ns
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 31.05n 62.5n)
 rclock clock_source clk 50
 
-* enable: a partial count of 2 edges, low across one edge, the full count,
-* and low again at the end. Every en edge falls between clock edges.
+* enable a partial count of 2 edges, clear it across one edge, run the full count
+* and clear again at the end. Every en edge falls between clock edges.
 ven en_source 0 pwl(0 0 25.3n 0 25.6n {vdd} 175.3n {vdd} 175.6n 0 232.8n 0 233.1n {vdd} 1300.3n {vdd} 1300.6n 0)
 ren en_source en 50
 
-* self-test select: rises in phase 2 of cycle 17
+* raise st_short in phase 2 of cycle 17
 vshort short_source 0 pwl(0 0 1107.5n 0 1107.8n {vdd})
 rshort short_source st_short 50
 
 xdut clk en st_short p1 p1b p1e p1eb p2 p2b p2e p2eb p1v p1vb p1s p1sb rst rstb vddd 0 caudsm_clkgen
 
-* switch gates and wire
+* load the outputs with switch gates and wire
 cp1 p1 0 200f
 cp1b p1b 0 200f
 cp1e p1e 0 100f
@@ -35,7 +35,7 @@ cp1sb p1sb 0 50f
 crst rst 0 150f
 crstb rstb 0 150f
 
-* Tight truncation error: with the default, edge times move by up to 0.1 ns
+* Tighten the truncation error: at the default, edge times move by up to 0.1 ns
 * with the step limit.
 .option trtol=1
 
@@ -64,8 +64,10 @@ let clk_to_p1 = 0
 let skew = 0
 let edge_max = 0
 let p2_rise_previous = -1
+let early_lag = -1
+let select_offset = 0
 
-* running cycles 16 to 19, p1v toggles in the first two and p1s in the last two
+* measure running cycles 16 to 19 (p1v toggles in the first two, p1s in the last two)
 echo "measuring running cycles 16 to 19"
 let cycle = 16
 while cycle < 20
@@ -75,7 +77,7 @@ while cycle < 20
   let mid_stop = mid + 12e-9
   let cycle_end = start + period
 
-  * only the selected sampling phase toggles
+  * pick the sampling phase that toggles
   meas tran select_level find v(st_short) at=$&start
   if select_level > half
     set selected = p1s
@@ -85,7 +87,7 @@ while cycle < 20
     set selected_b = p1vb
   end
 
-  * clock edges at the pin
+  * find the clock edges at the pin
   let t_clk_rise = -1
   let t_clk_fall = -1
   meas tran t_clk_rise when v(clk)=$&half rise=1 td=$&start
@@ -94,7 +96,7 @@ while cycle < 20
     let missing = missing + 1
   end
 
-  * phase 2 ends and phase 1 starts after clk rise
+  * time phase 2 ending and phase 1 starting after clk rise
   let last_2 = 0
   let first_1 = 1
   foreach signal p2 p2e
@@ -127,7 +129,7 @@ while cycle < 20
     let nonoverlap_max = gap
   end
 
-  * phase 1 ends and phase 2 starts after clk fall
+  * time phase 1 ending and phase 2 starting after clk fall
   let last_1 = 0
   let first_2 = 1
   foreach signal p1 $selected
@@ -160,7 +162,7 @@ while cycle < 20
     let nonoverlap_max = gap
   end
 
-  * early-phase leads, high times and clk to p1
+  * take the early-phase leads, high times and clk to p1
   let t_p1_rise = -1
   let t_p1_fall = -1
   let t_p1e_fall = -1
@@ -201,7 +203,35 @@ while cycle < 20
     let clk_to_p1 = delay
   end
 
-  * complements cross their true signals
+  * check that early phases rise no later than their phases
+  let t_p1e_rise = -1
+  let t_p2e_rise = -1
+  meas tran t_p1e_rise when v(p1e)=$&half rise=1 td=$&start
+  meas tran t_p2e_rise when v(p2e)=$&half rise=1 td=$&mid
+  let lag = t_p1e_rise - t_p1_rise
+  if lag > early_lag
+    let early_lag = lag
+  end
+  let lag = t_p2e_rise - t_p2_rise
+  if lag > early_lag
+    let early_lag = lag
+  end
+
+  * compare the selected sampling phase with p1
+  let t_rise = -1
+  let t_fall = -1
+  meas tran t_rise when v($selected)=$&half rise=1 td=$&start
+  meas tran t_fall when v($selected)=$&half fall=1 td=$&mid
+  let offset = abs(t_rise - t_p1_rise)
+  if offset > select_offset
+    let select_offset = offset
+  end
+  let offset = abs(t_fall - t_p1_fall)
+  if offset > select_offset
+    let select_offset = offset
+  end
+
+  * time where complements cross their true signals
   foreach signal p1 p1e p2 p2e $selected
     let t_rise = -1
     let t_fall = -1
@@ -221,7 +251,7 @@ while cycle < 20
     end
   end
 
-  * output edges, 10 to 90 %
+  * take output edges, 10 to 90 %
   foreach signal p1 p1b p1e p1eb p2 p2b p2e p2eb $selected $selected_b
     let t_rise = -1
     let t_fall = -1
@@ -241,7 +271,7 @@ while cycle < 20
   let cycle = cycle + 1
 end
 
-* reset count after the last rise of en
+* count clk edges from the last rise of en to the fall of rst
 echo "measuring the reset count"
 let t_en_rise = -1
 let t_en_fall = -1
@@ -256,12 +286,14 @@ meas tran t_en_fall_2 when v(en)=$&half fall=2
 meas tran t_rst_fall when v(rst)=$&half fall=1
 meas tran t_rst_rise when v(rst)=$&half rise=1
 let rst_cycles = 0
+let t_last_edge = 0
 let edge = 1
 while edge < 21
   let t_edge = -1
   meas tran t_edge when v(clk)=$&half rise=$&edge
   if t_edge > t_en_rise_2 & t_edge < t_rst_fall
     let rst_cycles = rst_cycles + 1
+    let t_last_edge = t_edge
   end
   let edge = edge + 1
 end
@@ -269,7 +301,7 @@ if t_rst_fall < t_en_rise_2
   let rst_cycles = 0
 end
 
-* rst high while en is low (3 ns allowed for the clear), low while running
+* check that rst is high while en is low (3 ns allowed for the clear) and low while running
 let rst_while_en_low = 0
 let rst_low_running = 0
 let clear_start = t_en_fall + 3e-9
@@ -284,7 +316,7 @@ if rst_max_running < low10
   let rst_low_running = 1
 end
 
-* rst and rstb edges
+* time the rst and rstb edges
 let t_rst_fall_previous = t_rst_fall - 5e-9
 let t_rst_rise_previous = t_rst_rise - 5e-9
 let t_fall = -1
@@ -313,7 +345,7 @@ if t_rise > edge_max
   let edge_max = t_rise
 end
 
-* supply current over the four running periods
+* average the supply current over the four running periods
 let from_time = 5.1e-9 + 16 * period
 let to_time = 5.1e-9 + 20 * period
 meas tran supply_average avg i(vsupply) from=$&from_time to=$&to_time
@@ -330,6 +362,9 @@ let clk_to_p1_ns = clk_to_p1 * 1e9
 let complement_skew_ns = skew * 1e9
 let edge_max_ns = edge_max * 1e9
 let supply_ua = -supply_average * 1e6
+let early_rise_lag_ns = early_lag * 1e9
+let select_offset_ns = select_offset * 1e9
+let rst_delay_ns = (t_rst_fall - t_last_edge) * 1e9
 echo "nonoverlap_12_ns = $&nonoverlap_12_ns"
 echo "nonoverlap_21_ns = $&nonoverlap_21_ns"
 echo "nonoverlap_max_ns = $&nonoverlap_max_ns"
@@ -339,9 +374,12 @@ echo "lead_max_ns = $&lead_max_ns"
 echo "p1_high_ns = $&p1_high_ns"
 echo "p2_high_ns = $&p2_high_ns"
 echo "clk_to_p1_ns = $&clk_to_p1_ns"
+echo "early_rise_lag_ns = $&early_rise_lag_ns"
+echo "select_offset_ns = $&select_offset_ns"
 echo "complement_skew_ns = $&complement_skew_ns"
 echo "edge_max_ns = $&edge_max_ns"
 echo "rst_cycles = $&rst_cycles"
+echo "rst_delay_ns = $&rst_delay_ns"
 echo "rst_while_en_low = $&rst_while_en_low"
 echo "rst_low_running = $&rst_low_running"
 echo "supply_ua = $&supply_ua"

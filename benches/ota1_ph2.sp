@@ -1,0 +1,8 @@
+OTA1 loop gain, phase-2 switch state and load
+.param phase=2
+.include loop_circuit.spice
+.control
+set ota = 1
+.endc
+.include loop_gain.spice
+.end

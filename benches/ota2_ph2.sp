@@ -1,0 +1,8 @@
+OTA2 loop gain, phase-2 switch state and load
+.param phase=2
+.include loop_circuit.spice
+.control
+set ota = 2
+.endc
+.include loop_gain.spice
+.end

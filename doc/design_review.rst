@@ -1,0 +1,88 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reading it against the requirements and working
+concrete cases by hand. A second reading of the plan added the last row. Each row gives the
+failing case, how bad it is, the fix, and the test or run that now covers it. Runs named here are
+in the README's results table or in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - OTA current fixed at its budget while the capacitors sit at their floor: the loop crosses
+       over above the folding-node pole and the phase margin falls to 17 to 38 degrees.
+     - Breaks the phase-margin rows
+     - The capacitor optimiser takes each OTA's tail current as a variable, holds every loop's
+       crossover under 0.45 of the folding pole at ff_cold, and sets the current by the time
+       constant targets (2 ns for OTA1, 3 ns for OTA2 at ss_hot). It added a 68 fF load to OTA2,
+       whose phase-1 loop was otherwise too light.
+     - The capacitor table (its constraint columns), ``make caps``; the ota*_ph* benches at every
+       corner.
+   * - 2
+     - The DAC step kicks Cs1's top plate while an NMOS virtual-ground switch at ss_cold is near
+       threshold. Simulation showed it worse than estimated: a 1 um transmission gate has about
+       330 kohm at 0.9 V at ss_cold, so every switch near mid-rail was nearly open.
+     - Breaks settling and density at ss_cold
+     - The plan's fallback was taken: a lower common mode on its own pin, vcmi = 0.70 V, sets
+       both OTAs' inputs and outputs, the top plates and the resets. Switches at low nodes are
+       NMOS-heavy, switches at vrefp PMOS-heavy, and the virtual-ground gates have both sides at
+       2 um.
+     - The settle bench at every corner, printing both top-plate nodes; dc_density at every
+       corner.
+   * - 3
+     - With the bias off while en is low, the CMFB capacitors hold nothing useful, and the output
+       common mode is 27 to 75 mV off 1 us after en.
+     - Breaks int1_startup and int2_startup
+     - For 12 clock cycles after en rises, reset switches hold the virtual grounds and outputs at
+       vcmi and the CMFB node at the bias replica's vbcm, so both capacitor pairs start charged
+       right. The counter sits in the clock generator and clears while en is low. vbcm comes from
+       a replica of an OTA output branch.
+     - The startup bench at every corner; the own bench with the clock starting 0.5 us after en
+       (``make review-startup``).
+   * - 4
+     - A short cascode, meant as the circuit fault that moves a model figure, moves none at OSR 32.
+     - The fault check would prove nothing
+     - The model-moving fault is an OTA1 input device with fewer fingers than its twin; the short
+       cascode is caught by the gain rows.
+     - Not built yet: the planted faults come with the model (listed as pending).
+   * - 5
+     - With the input shorted the loop idles in the pattern 1001, so a counter enabled a cycle
+       late still reads 512.
+     - The logic fault would pass its bench
+     - The self-checking bench drives dout itself with ones at the window's edges and checks the
+       1056-cycle st_short pulse.
+     - Not built yet: the controller and its bench are pending.
+   * - 6
+     - Gate delays spread 2.3 to 3 times from ff_cold to ss_cold, so fixed non-overlap and
+       clock-to-dout budgets fail at one end.
+     - Degrades margin
+     - Non-overlap of 0.8 to 3.0 ns at every corner, dout valid 8 ns after the clock rise.
+     - The timing bench at ff_cold and ss_cold (``make review-timing``).
+   * - 7
+     - The swing budget was set at ss_cold only, but PMOS saturation voltages grow with
+       temperature, so at ss_hot the gain sags at the y1 peaks.
+     - Degrades margin
+     - A swing of 0.35 V a side with every device saturated at both ss_hot and ss_cold. The
+       first cut reaches 0.32 V at ss_hot (see the design notes); closing it is corner work.
+     - The OTA1 swing bench at ss_hot and ss_cold (``make review-swing``).
+   * - 8
+     - The CI budget counted four long transients where signoff makes nine, plus the model runs.
+     - Degrades margin
+     - Per-bench CPU budgets, with a 2-core CI time recorded.
+     - The recorded 2-core time in the design notes.
+   * - 9
+     - The settling error had no defined final value. Taking it at the end of the real phase
+       halves the error, and taking it from the ideal Cs1/Cint1 step adds static gain and
+       capacitor-ratio error to a correctly settled core.
+     - Breaks the settle row's meaning
+     - The settle bench takes the final value from a second run whose integrating phase is
+       stretched to 200 ns, and divides by that step. The capacitor ratio is printed apart, as
+       ``step_ratio``; an open unit capacitor is left to LVS and that figure.
+     - The settle bench at every corner.

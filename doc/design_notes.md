@@ -1,0 +1,67 @@
+# Design notes
+
+Each entry is a failure met while designing, with its cause and the fix. Figures name the run that
+gave them; all are from the schematic unless said otherwise.
+
+## Mid-rail switches at ss_cold
+
+The first loop-gain runs showed 38 degrees of phase margin at ss_cold, against 80 degrees elsewhere,
+with a bump in the loop gain near 10 MHz. A DC sweep of single devices (W = 1 um, L = 0.15 um) gave
+433 kohm for nfet_01v8_lvt and 1.3 Mohm for pfet_01v8 at 0.9 V and ss_cold, so a transmission gate
+near mid-rail was nearly open and the capacitors behind it dropped out of the loop at high
+frequency. This is the second fault of the design review, worse than its hand estimate.
+
+Fix: the common mode of both OTAs' inputs and outputs, the top plates and the resets moved to
+vcmi = 0.70 V, a pin of its own driven like vcm. There the NMOS side conducts (about 5 kohm per um at
+ss_cold). vcm stays for the input's self-test short and for C2b's reference, where the DAC levels
+centre on it. Afterwards the margin at ss_cold was 85 degrees (the ota1_ph1 bench on the first
+prototype). The input switches still pass mid-rail inputs slowly at ss_cold, which matters for
+the SNDR figure of the model, not for the DC density.
+
+## Loop-gain bench falling back to a transient operating point
+
+The first AC bench gave asymmetric outputs (0.84 and 1.05 V) and odd loop gains. ngspice had
+failed its operating point and quietly used a transient one. The cause was a bench error: a
+switch gate tied to a node named `{vdd}`, which ngspice takes as a new floating net. The bench now
+ties every held gate to a source, and the operating point converges by gmin stepping.
+
+## Low-voltage cascode diode for vbp
+
+A cascoded PMOS diode for vbp settled with its lower device in deep triode (17 mV across it), and
+the OTA sources followed it into triode at 111 uA instead of 30 uA. The cascode gate vbpc was too
+high for that leg. vbp now comes from a plain PMOS diode of the same finger as the OTA sources,
+and vbpc from a weak diode (W 0.7 um, L 2 um) that leaves 0.19 to 0.30 V across the sources over
+the four corners.
+
+## Model bins that stop ngspice
+
+nfet_01v8 at W = 6 um with nf = 3 (L = 1 um) and at W = 6 um with nf = 3 or 6 (L = 0.5 um) stop the
+BSIM4 parameter check (negative Pclm or Vsat). Tail currents therefore go in steps of four fingers
+(10 uA), which keeps every cascode and sink at W = 8 um or more.
+
+## Gain below 60 dB
+
+With L = 0.5 um PMOS sources and L = 0.3 um PMOS cascodes the gain was 45 dB at tt and the sources
+sat at the edge of triode. L = 1 um sources and L = 0.5 um cascodes, with vbpc retuned, gave 64 to
+65 dB at every corner (ota1_ph1 and ota1_ph2 benches, schematic).
+
+## OTA2's phase-1 loop too light
+
+In phase 1 OTA2 drives only the comparator and its CMFB capacitor, so at any useful current its
+crossover at ff_cold sat above 0.45 of the folding pole. The optimiser was given a load capacitor
+at each OTA output as a variable; it chose 68 fF on OTA2 and none on OTA1. OTA2's phase-2 time
+constant then sets the design at 3.05 ns against its 3 ns target (the capacitor table).
+
+## Transient CPU time
+
+The whole modulator first ran with a 0.1 ns print step, which ngspice also takes as its largest
+step: 1 us of simulation took 95 to 108 s. A 1 ns print step and KLU brought it to 31 s per us,
+so the 160-cycle density run takes about 5 minutes at tt, over the plan's 4-minute budget. The
+clock generator's transistors dominate the device count.
+
+## Output swing at ss_hot
+
+The OTA1 swing bench (`make review-swing`) reaches 0.32 V a side at ss_hot before the gain falls
+6 dB, against the 0.35 V aim, and 0.42 V at ss_cold. Moving the output common mode down to 0.70 V
+took the margin from the NMOS side. Raising it slightly, or lowering the sinks' saturation voltage,
+is left to the corner work.
