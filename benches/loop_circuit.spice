@@ -23,7 +23,7 @@ rinp inp_src vinp 500
 vinn_src inn_src 0 0.675
 rinn inn_src vinn 500
 
-xbias ibias en vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
+xbias ibias en vcmi vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
 xint1 vinp vinn vcm vcmi cs1bp cs1bn tp1p tp1n vg1p vg1n o1p o1n y1p y1n cmfb1 cm1ap cm1an cm1bp cm1bn
 + vbp vbpc vbnc vbn vbcm p1 p1b p1 p1b p2 p2b p2 p2b p1 p1b vssd high vssd high vdda vssa caudsm_int1_wl
 xint2 y1p y1n vcm vcmi c2ap c2an c2bp c2bn tp2p tp2n vg2p vg2n o2p o2n y2p y2n cmfb2 cm2ap cm2an cm2bp cm2bn

@@ -7,7 +7,7 @@ vsup2 sup2 0 {vdd}
 vhi hi 0 {vdd}
 vlo lo 0 0
 ven en 0 {vdd}
-xbias ibias en vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
+xbias ibias en vcmi vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
 
 * OTA inputs, outputs and integrator outputs forced; the CMFB node follows the bias replica
 .param vac_in=0 vac_out=0

@@ -23,7 +23,7 @@ ren en_src en 50
 vst st 0 0
 
 xclk clk en st p1 p1b p1e p1eb p2 p2b p2e p2eb p1v p1vb p1s p1sb rst rstb vddd vssd caudsm_clkgen
-xbias ibias en vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
+xbias ibias en vcmi vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
 xint1 vinp vinn vcm vcmi cs1bp cs1bn tpp tpn vgp vgn y1p y1n y1p y1n cmfb1 cm1ap cm1an cm1bp cm1bn
 + vbp vbpc vbnc vbn vbcm p1 p1b p1e p1eb p2 p2b p2e p2eb p1v p1vb p1s p1sb rst rstb vdda vssa caudsm_int1_wl
 xint2 y1p y1n vcm vcmi c2ap c2an c2bp c2bn tp2p tp2n vg2p vg2n y2p y2n y2p y2n cmfb2 cm2ap cm2an cm2bp cm2bn

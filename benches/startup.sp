@@ -10,15 +10,18 @@ set num_threads=1
 save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcmi) v(clk)
 run
 
-* output CM against vcmi from 1 us to 2 us after en: just before each clock edge (settled),
-* and its raw peak, which includes the switching spikes
+* output CM against vcmi from 1 us to 2 us after en, settled at each phase end, and its raw peak,
+* which includes the switching transients
 let cm1 = (v(xdut.y1p) + v(xdut.y1n))/2 - v(vcmi)
 let cm2 = (v(xdut.y2p) + v(xdut.y2n))/2 - v(vcmi)
 let worst1 = 0
 let worst2 = 0
-let k = 0
-while k < 32
-  let ts = 1.2e-6 + 0.4e-9 + k*31.25e-9 + 31.25e-9 - 1e-9
+
+* the output is read at the end of each phase, 1 ns before the clock edge that ends it; clock
+* edges come every 31.25 ns
+let m = ceil(1.2e-6/31.25e-9)
+while m*31.25e-9 < 2.2e-6
+  let ts = m*31.25e-9 - 1e-9
   meas tran c1 find cm1 at=$&ts
   meas tran c2 find cm2 at=$&ts
   if abs(c1) > worst1
@@ -27,7 +30,7 @@ while k < 32
   if abs(c2) > worst2
     let worst2 = abs(c2)
   end
-  let k = k + 1
+  let m = m + 1
 end
 let acm1 = abs(cm1)
 let acm2 = abs(cm2)

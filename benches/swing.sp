@@ -5,7 +5,7 @@ OTA1 output swing: open-loop DC transfer with the phase-1 load
 vhi hi 0 {vdd}
 vlo lo 0 0
 ven en 0 {vdd}
-xbias ibias en vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
+xbias ibias en vcmi vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
 
 * the virtual grounds swept differentially about vcmi; a bench loop holds the output CM on vcmi
 vdiff diff 0 0

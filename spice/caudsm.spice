@@ -3,7 +3,7 @@
 .subckt caudsm vinp vinn vrefp vrefn vcm vcmi ibias clk en st_short dout vdda vssa vddd vssd
 
 xclk clk en st_short p1 p1b p1e p1eb p2 p2b p2e p2eb p1v p1vb p1s p1sb rst rstb vddd vssd caudsm_clkgen
-xbias ibias en vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
+xbias ibias en vcmi vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
 
 * OTA outputs join the integrator outputs here, where a loop-gain probe can open them
 xint1 vinp vinn vcm vcmi cs1bp cs1bn tp1p tp1n vg1p vg1n y1p y1n y1p y1n cmfb1 cm1ap cm1an cm1bp cm1bn

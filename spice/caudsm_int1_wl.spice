@@ -10,10 +10,10 @@ cbcsp cs1bp vssa 2.7f
 cbcsn cs1bn vssa 2.7f
 cbcip y1p vssa 10.6f
 cbcin y1n vssa 10.6f
-cbcap cap vssa 0.5f
-cbcan can vssa 0.5f
-cbcbp cbp vssa 0.5f
-cbcbn cbn vssa 0.5f
+cbcap cap vssa 1.3f
+cbcan can vssa 1.3f
+cbcbp cbp vssa 1.3f
+cbcbn cbn vssa 1.3f
 
 * routing inside the integrator
 cwvgp vgp vssa 8f

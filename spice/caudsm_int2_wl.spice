@@ -12,10 +12,10 @@ cbcbp c2bp vssa 1.3f
 cbcbn c2bn vssa 1.3f
 cbcip y2p vssa 5.3f
 cbcin y2n vssa 5.3f
-cbmap cap vssa 0.5f
-cbman can vssa 0.5f
-cbmbp cbp vssa 0.5f
-cbmbn cbn vssa 0.5f
+cbmap cap vssa 1.3f
+cbman can vssa 1.3f
+cbmbp cbp vssa 1.3f
+cbmbn cbn vssa 1.3f
 
 * routing inside the integrator
 cwvgp vgp vssa 6f

@@ -7,13 +7,14 @@ E {}
 T {Bias: ibias diode, one leg for each gate line, en gating} -400 -1200 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -1100 0 0 {name=p1 lab=ibias}
 C {ipin.sym} -400 -1080 0 0 {name=p2 lab=en}
-C {opin.sym} -400 -1060 0 0 {name=p3 lab=vbp}
-C {opin.sym} -400 -1040 0 0 {name=p4 lab=vbpc}
-C {opin.sym} -400 -1020 0 0 {name=p5 lab=vbnc}
-C {opin.sym} -400 -1000 0 0 {name=p6 lab=vbn}
-C {opin.sym} -400 -980 0 0 {name=p7 lab=vbcm}
-C {iopin.sym} -400 -960 0 0 {name=p8 lab=vdda}
-C {iopin.sym} -400 -940 0 0 {name=p9 lab=vssa}
+C {ipin.sym} -400 -1070 0 0 {name=p3 lab=vcmi}
+C {opin.sym} -400 -1060 0 0 {name=p4 lab=vbp}
+C {opin.sym} -400 -1040 0 0 {name=p5 lab=vbpc}
+C {opin.sym} -400 -1020 0 0 {name=p6 lab=vbnc}
+C {opin.sym} -400 -1000 0 0 {name=p7 lab=vbn}
+C {opin.sym} -400 -980 0 0 {name=p8 lab=vbcm}
+C {iopin.sym} -400 -960 0 0 {name=p9 lab=vdda}
+C {iopin.sym} -400 -940 0 0 {name=p10 lab=vssa}
 T {Enable} 0 -1200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=MENP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 0 {name=l1 sig_type=std_logic lab=vdda}
@@ -122,34 +123,40 @@ C {lab_pin.sym} 1220 -750 0 0 {name=l66 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1180 -780 0 0 {name=l67 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 -780 0 0 {name=l68 sig_type=std_logic lab=vssa}
 T {tail finger} 1260 -800 0 0 0.2 0.2 {}
-T {vbcm: replica of one output branch, 1/6 of OTA1} 1500 -950 0 0 0.4 0.4 {}
+T {vbcm: replica of one OTA half at 2.5 uA a branch} 1500 -950 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 -880 0 0 {name=MP5 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -910 0 0 {name=l69 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1520 -850 0 0 {name=l70 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1480 -880 0 0 {name=l71 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 -880 0 0 {name=l72 sig_type=std_logic lab=vdda}
 T {source, 5 uA} 1560 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -780 0 0 {name=MN5T L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -780 0 0 {name=MN5I L=0.3 W=2.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -810 0 0 {name=l73 sig_type=std_logic lab=rf}
-C {lab_pin.sym} 1520 -750 0 0 {name=l74 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1480 -780 0 0 {name=l75 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 -750 0 0 {name=l74 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1480 -780 0 0 {name=l75 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1520 -780 0 0 {name=l76 sig_type=std_logic lab=vssa}
-T {half-tail, 2.5 uA} 1560 -800 0 0 0.2 0.2 {}
+T {input at vcmi, density of the OTA pair} 1560 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -680 0 0 {name=MN5T L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 -710 0 0 {name=l77 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1520 -650 0 0 {name=l78 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1480 -680 0 0 {name=l79 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1520 -680 0 0 {name=l80 sig_type=std_logic lab=vssa}
+T {tail finger, sees the OTA tail's drain voltage} 1560 -700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -880 0 0 {name=MP5C L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -910 0 0 {name=l77 sig_type=std_logic lab=rf}
-C {lab_pin.sym} 1820 -850 0 0 {name=l78 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 1780 -880 0 0 {name=l79 sig_type=std_logic lab=vbpc}
-C {lab_pin.sym} 1820 -880 0 0 {name=l80 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1820 -910 0 0 {name=l81 sig_type=std_logic lab=rf}
+C {lab_pin.sym} 1820 -850 0 0 {name=l82 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 1780 -880 0 0 {name=l83 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1820 -880 0 0 {name=l84 sig_type=std_logic lab=vdda}
 T {cascode finger} 1860 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -780 0 0 {name=MN5C L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -810 0 0 {name=l81 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 1820 -750 0 0 {name=l82 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1780 -780 0 0 {name=l83 sig_type=std_logic lab=vbnc}
-C {lab_pin.sym} 1820 -780 0 0 {name=l84 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1820 -810 0 0 {name=l85 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 1820 -750 0 0 {name=l86 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1780 -780 0 0 {name=l87 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1820 -780 0 0 {name=l88 sig_type=std_logic lab=vssa}
 T {cascode finger} 1860 -800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -680 0 0 {name=MN5S L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 -710 0 0 {name=l85 sig_type=std_logic lab=rn}
-C {lab_pin.sym} 1820 -650 0 0 {name=l86 sig_type=std_logic lab=vssa}
-C {lab_pin.sym} 1780 -680 0 0 {name=l87 sig_type=std_logic lab=vbcm}
-C {lab_pin.sym} 1820 -680 0 0 {name=l88 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1820 -710 0 0 {name=l89 sig_type=std_logic lab=rn}
+C {lab_pin.sym} 1820 -650 0 0 {name=l90 sig_type=std_logic lab=vssa}
+C {lab_pin.sym} 1780 -680 0 0 {name=l91 sig_type=std_logic lab=vbcm}
+C {lab_pin.sym} 1820 -680 0 0 {name=l92 sig_type=std_logic lab=vssa}
 T {sink finger, diode through the cascode} 1860 -700 0 0 0.2 0.2 {}

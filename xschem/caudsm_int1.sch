@@ -46,67 +46,67 @@ C {ipin.sym} -400 -360 0 0 {name=p38 lab=rstb}
 C {iopin.sym} -400 -340 0 0 {name=p39 lab=vdda}
 C {iopin.sym} -400 -320 0 0 {name=p40 lab=vssa}
 T {OTA1, folded cascode, 2.5 uA a finger, tail from the capacitor table} 0 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 -1070 0 0 {name=l2 sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 -1100 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -1100 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {source, 20 uA, long for ro} 60 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M4 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {source, 30 uA, long for ro} 60 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M4 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1130 0 0 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -1070 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 280 -1100 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 -1100 0 0 {name=l8 sig_type=std_logic lab=vdda}
 T {source, twin of M3} 360 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=M5 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=M5 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l9 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 -970 0 0 {name=l10 sig_type=std_logic lab=oap}
 C {lab_pin.sym} -20 -1000 0 0 {name=l11 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 -1000 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {cascode, 10 uA} 60 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=M6 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode, 15 uA} 60 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=M6 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1030 0 0 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 -970 0 0 {name=l14 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 280 -1000 0 0 {name=l15 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 320 -1000 0 0 {name=l16 sig_type=std_logic lab=vdda}
 T {cascode, twin of M5} 360 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -880 0 0 {name=M1 L=0.3 W=10.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -880 0 0 {name=M1 L=0.3 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -910 0 0 {name=l17 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 -850 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -880 0 0 {name=l19 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 -880 0 0 {name=l20 sig_type=std_logic lab=vssa}
 T {input, gm/id near 20} 60 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -880 0 0 {name=M2 L=0.3 W=10.5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -880 0 0 {name=M2 L=0.3 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -910 0 0 {name=l21 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 -850 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 -880 0 0 {name=l23 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 320 -880 0 0 {name=l24 sig_type=std_logic lab=vssa}
 T {input, twin of M1} 360 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -780 0 0 {name=M0 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -780 0 0 {name=M0 L=1 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -810 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 170 -750 0 0 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 130 -780 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 170 -780 0 0 {name=l28 sig_type=std_logic lab=vssa}
-T {tail, 20 uA} 210 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 30 uA} 210 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l29 sig_type=std_logic lab=oap}
 C {lab_pin.sym} 20 -650 0 0 {name=l30 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 -680 0 0 {name=l31 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 -680 0 0 {name=l32 sig_type=std_logic lab=vssa}
-T {cascode, 10 uA} 60 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode, 15 uA} 60 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -710 0 0 {name=l33 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 320 -650 0 0 {name=l34 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -680 0 0 {name=l35 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 320 -680 0 0 {name=l36 sig_type=std_logic lab=vssa}
 T {cascode, twin of M7} 360 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -610 0 0 {name=l37 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 -550 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -20 -580 0 0 {name=l39 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 20 -580 0 0 {name=l40 sig_type=std_logic lab=vssa}
 T {sink, set by CMFB} 60 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -610 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 -550 0 0 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 280 -580 0 0 {name=l43 sig_type=std_logic lab=cmfb}
@@ -275,11 +275,11 @@ C {lab_pin.sym} 1810 -700 0 0 {name=l155 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 1850 -700 0 0 {name=l156 sig_type=std_logic lab=vdda}
 T {CMFB node to its reference} 1900 -720 0 0 0.2 0.2 {}
 T {SC CMFB, pair A active in phase 2, pair B in phase 1} 2200 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1100 0 0 {name=CAP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1100 0 0 {name=CAP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -1130 0 0 {name=l157 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2200 -1070 0 0 {name=l158 sig_type=std_logic lab=cap}
-T {20 fF, sized against the sink gates} 2230 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1100 0 0 {name=CAN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {one unit, keeps switch charge to a few mV of CM} 2230 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1100 0 0 {name=CAN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -1130 0 0 {name=l159 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2400 -1070 0 0 {name=l160 sig_type=std_logic lab=can}
 T {twin} 2430 -1120 0 0 0.2 0.2 {}
@@ -294,28 +294,28 @@ C {lab_pin.sym} 2350 -970 0 0 {name=l166 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2310 -1000 0 0 {name=l167 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -1000 0 0 {name=l168 sig_type=std_logic lab=vdda}
 T {near 0.65 V, n side} 2400 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -900 0 0 {name=A2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -900 0 0 {name=A2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -930 0 0 {name=l169 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2220 -870 0 0 {name=l170 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2180 -900 0 0 {name=l171 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -900 0 0 {name=l172 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -900 0 0 {name=A2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -900 0 0 {name=A2P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -930 0 0 {name=l173 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2350 -870 0 0 {name=l174 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2310 -900 0 0 {name=l175 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -900 0 0 {name=l176 sig_type=std_logic lab=vdda}
-T {to output} 2400 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -800 0 0 {name=A3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {to output, wide for mid-rail at ss_cold} 2400 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -800 0 0 {name=A3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -830 0 0 {name=l177 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2220 -770 0 0 {name=l178 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2180 -800 0 0 {name=l179 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -800 0 0 {name=l180 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -800 0 0 {name=A3P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -800 0 0 {name=A3P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -830 0 0 {name=l181 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2350 -770 0 0 {name=l182 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2310 -800 0 0 {name=l183 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -800 0 0 {name=l184 sig_type=std_logic lab=vdda}
-T {to output, twin} 2400 -820 0 0 0.2 0.2 {}
+T {to output, wide for mid-rail at ss_cold, twin} 2400 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -700 0 0 {name=A4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -730 0 0 {name=l185 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2220 -670 0 0 {name=l186 sig_type=std_logic lab=vbcm}
@@ -327,33 +327,33 @@ C {lab_pin.sym} 2350 -670 0 0 {name=l190 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2310 -700 0 0 {name=l191 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2350 -700 0 0 {name=l192 sig_type=std_logic lab=vdda}
 T {refresh from the bias replica} 2400 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=A5N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=A5N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 0 {name=l193 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2220 -570 0 0 {name=l194 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2180 -600 0 0 {name=l195 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2220 -600 0 0 {name=l196 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -600 0 0 {name=A5P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -600 0 0 {name=A5P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -630 0 0 {name=l197 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2350 -570 0 0 {name=l198 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2310 -600 0 0 {name=l199 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2350 -600 0 0 {name=l200 sig_type=std_logic lab=vdda}
-T {refresh to the output CM target} 2400 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -500 0 0 {name=A6N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {refresh to vcmi, n side does the work} 2400 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -500 0 0 {name=A6N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -530 0 0 {name=l201 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2220 -470 0 0 {name=l202 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2180 -500 0 0 {name=l203 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2220 -500 0 0 {name=l204 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -500 0 0 {name=A6P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -500 0 0 {name=A6P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -530 0 0 {name=l205 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2350 -470 0 0 {name=l206 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2310 -500 0 0 {name=l207 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2350 -500 0 0 {name=l208 sig_type=std_logic lab=vdda}
 T {refresh, twin} 2400 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -1100 0 0 {name=CBP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -1100 0 0 {name=CBP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -1130 0 0 {name=l209 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2700 -1070 0 0 {name=l210 sig_type=std_logic lab=cbp}
-T {20 fF} 2730 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CBN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {one unit} 2730 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CBN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -1130 0 0 {name=l211 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2900 -1070 0 0 {name=l212 sig_type=std_logic lab=cbn}
 T {twin} 2930 -1120 0 0 0.2 0.2 {}
@@ -368,28 +368,28 @@ C {lab_pin.sym} 2850 -970 0 0 {name=l218 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2810 -1000 0 0 {name=l219 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -1000 0 0 {name=l220 sig_type=std_logic lab=vdda}
 T {near 0.65 V, n side} 2900 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -900 0 0 {name=B2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -900 0 0 {name=B2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -930 0 0 {name=l221 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2720 -870 0 0 {name=l222 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2680 -900 0 0 {name=l223 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2720 -900 0 0 {name=l224 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -900 0 0 {name=B2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -900 0 0 {name=B2P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -930 0 0 {name=l225 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2850 -870 0 0 {name=l226 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2810 -900 0 0 {name=l227 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -900 0 0 {name=l228 sig_type=std_logic lab=vdda}
-T {to output} 2900 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -800 0 0 {name=B3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {to output, wide for mid-rail at ss_cold} 2900 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -800 0 0 {name=B3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -830 0 0 {name=l229 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2720 -770 0 0 {name=l230 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2680 -800 0 0 {name=l231 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2720 -800 0 0 {name=l232 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -800 0 0 {name=B3P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -800 0 0 {name=B3P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -830 0 0 {name=l233 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2850 -770 0 0 {name=l234 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2810 -800 0 0 {name=l235 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -800 0 0 {name=l236 sig_type=std_logic lab=vdda}
-T {to output, twin} 2900 -820 0 0 0.2 0.2 {}
+T {to output, wide for mid-rail at ss_cold, twin} 2900 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -700 0 0 {name=B4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -730 0 0 {name=l237 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2720 -670 0 0 {name=l238 sig_type=std_logic lab=vbcm}
@@ -401,23 +401,23 @@ C {lab_pin.sym} 2850 -670 0 0 {name=l242 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2810 -700 0 0 {name=l243 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2850 -700 0 0 {name=l244 sig_type=std_logic lab=vdda}
 T {refresh from the bias replica} 2900 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -600 0 0 {name=B5N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -600 0 0 {name=B5N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -630 0 0 {name=l245 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2720 -570 0 0 {name=l246 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2680 -600 0 0 {name=l247 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2720 -600 0 0 {name=l248 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -600 0 0 {name=B5P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -600 0 0 {name=B5P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -630 0 0 {name=l249 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2850 -570 0 0 {name=l250 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2810 -600 0 0 {name=l251 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2850 -600 0 0 {name=l252 sig_type=std_logic lab=vdda}
-T {refresh to the output CM target} 2900 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -500 0 0 {name=B6N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {refresh to vcmi, n side does the work} 2900 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -500 0 0 {name=B6N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -530 0 0 {name=l253 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2720 -470 0 0 {name=l254 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2680 -500 0 0 {name=l255 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2720 -500 0 0 {name=l256 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -500 0 0 {name=B6P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -500 0 0 {name=B6P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -530 0 0 {name=l257 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2850 -470 0 0 {name=l258 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2810 -500 0 0 {name=l259 sig_type=std_logic lab=p2b}

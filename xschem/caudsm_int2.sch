@@ -135,11 +135,11 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -880 0 0 {name=CI2N model=cap_mim_m3_1 W=5
 C {lab_pin.sym} 900 -910 0 0 {name=l55 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 900 -850 0 0 {name=l56 sig_type=std_logic lab=y2n}
 T {Cint2, twin} 930 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -760 0 0 {name=CL2P model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -760 0 0 {name=CL2P model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -790 0 0 {name=l57 sig_type=std_logic lab=y2p}
 C {lab_pin.sym} 700 -730 0 0 {name=l58 sig_type=std_logic lab=vssa}
-T {load, 68 fF, holds the phase-1 loop under the folding pole} 730 -780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -760 0 0 {name=CL2N model=cap_mim_m3_1 W=5.7 L=5.7 MF=1 spiceprefix=X}
+T {load, 32 fF, holds the phase-1 loop under the folding pole} 730 -780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -760 0 0 {name=CL2N model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -790 0 0 {name=l59 sig_type=std_logic lab=y2n}
 C {lab_pin.sym} 900 -730 0 0 {name=l60 sig_type=std_logic lab=vssa}
 T {load, twin} 930 -780 0 0 0.2 0.2 {}
@@ -311,11 +311,11 @@ C {lab_pin.sym} 1810 -700 0 0 {name=l179 sig_type=std_logic lab=rstb}
 C {lab_pin.sym} 1850 -700 0 0 {name=l180 sig_type=std_logic lab=vdda}
 T {CMFB node to its reference} 1900 -720 0 0 0.2 0.2 {}
 T {SC CMFB, pair A active in phase 2, pair B in phase 1} 2200 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1100 0 0 {name=CAP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 -1100 0 0 {name=CAP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 -1130 0 0 {name=l181 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2200 -1070 0 0 {name=l182 sig_type=std_logic lab=cap}
-T {20 fF, sized against the sink gates} 2230 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1100 0 0 {name=CAN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {one unit, keeps switch charge to a few mV of CM} 2230 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 -1100 0 0 {name=CAN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2400 -1130 0 0 {name=l183 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2400 -1070 0 0 {name=l184 sig_type=std_logic lab=can}
 T {twin} 2430 -1120 0 0 0.2 0.2 {}
@@ -330,28 +330,28 @@ C {lab_pin.sym} 2350 -970 0 0 {name=l190 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2310 -1000 0 0 {name=l191 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -1000 0 0 {name=l192 sig_type=std_logic lab=vdda}
 T {near 0.65 V, n side} 2400 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -900 0 0 {name=A2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -900 0 0 {name=A2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -930 0 0 {name=l193 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2220 -870 0 0 {name=l194 sig_type=std_logic lab=y2p}
 C {lab_pin.sym} 2180 -900 0 0 {name=l195 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -900 0 0 {name=l196 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -900 0 0 {name=A2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -900 0 0 {name=A2P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -930 0 0 {name=l197 sig_type=std_logic lab=y2p}
 C {lab_pin.sym} 2350 -870 0 0 {name=l198 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2310 -900 0 0 {name=l199 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -900 0 0 {name=l200 sig_type=std_logic lab=vdda}
-T {to output} 2400 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -800 0 0 {name=A3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {to output, wide for mid-rail at ss_cold} 2400 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -800 0 0 {name=A3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -830 0 0 {name=l201 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2220 -770 0 0 {name=l202 sig_type=std_logic lab=y2n}
 C {lab_pin.sym} 2180 -800 0 0 {name=l203 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -800 0 0 {name=l204 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -800 0 0 {name=A3P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -800 0 0 {name=A3P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -830 0 0 {name=l205 sig_type=std_logic lab=y2n}
 C {lab_pin.sym} 2350 -770 0 0 {name=l206 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2310 -800 0 0 {name=l207 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -800 0 0 {name=l208 sig_type=std_logic lab=vdda}
-T {to output, twin} 2400 -820 0 0 0.2 0.2 {}
+T {to output, wide for mid-rail at ss_cold, twin} 2400 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -700 0 0 {name=A4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -730 0 0 {name=l209 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2220 -670 0 0 {name=l210 sig_type=std_logic lab=vbcm}
@@ -363,33 +363,33 @@ C {lab_pin.sym} 2350 -670 0 0 {name=l214 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2310 -700 0 0 {name=l215 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2350 -700 0 0 {name=l216 sig_type=std_logic lab=vdda}
 T {refresh from the bias replica} 2400 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=A5N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -600 0 0 {name=A5N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -630 0 0 {name=l217 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2220 -570 0 0 {name=l218 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2180 -600 0 0 {name=l219 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2220 -600 0 0 {name=l220 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -600 0 0 {name=A5P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -600 0 0 {name=A5P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -630 0 0 {name=l221 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2350 -570 0 0 {name=l222 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2310 -600 0 0 {name=l223 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2350 -600 0 0 {name=l224 sig_type=std_logic lab=vdda}
-T {refresh to the output CM target} 2400 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -500 0 0 {name=A6N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {refresh to vcmi, n side does the work} 2400 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -500 0 0 {name=A6N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -530 0 0 {name=l225 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2220 -470 0 0 {name=l226 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2180 -500 0 0 {name=l227 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2220 -500 0 0 {name=l228 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -500 0 0 {name=A6P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -500 0 0 {name=A6P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -530 0 0 {name=l229 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2350 -470 0 0 {name=l230 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2310 -500 0 0 {name=l231 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2350 -500 0 0 {name=l232 sig_type=std_logic lab=vdda}
 T {refresh, twin} 2400 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -1100 0 0 {name=CBP model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -1100 0 0 {name=CBP model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2700 -1130 0 0 {name=l233 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2700 -1070 0 0 {name=l234 sig_type=std_logic lab=cbp}
-T {20 fF} 2730 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CBN model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+T {one unit} 2730 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 -1100 0 0 {name=CBN model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 -1130 0 0 {name=l235 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2900 -1070 0 0 {name=l236 sig_type=std_logic lab=cbn}
 T {twin} 2930 -1120 0 0 0.2 0.2 {}
@@ -404,28 +404,28 @@ C {lab_pin.sym} 2850 -970 0 0 {name=l242 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2810 -1000 0 0 {name=l243 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -1000 0 0 {name=l244 sig_type=std_logic lab=vdda}
 T {near 0.65 V, n side} 2900 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -900 0 0 {name=B2N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -900 0 0 {name=B2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -930 0 0 {name=l245 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2720 -870 0 0 {name=l246 sig_type=std_logic lab=y2p}
 C {lab_pin.sym} 2680 -900 0 0 {name=l247 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2720 -900 0 0 {name=l248 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -900 0 0 {name=B2P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -900 0 0 {name=B2P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -930 0 0 {name=l249 sig_type=std_logic lab=y2p}
 C {lab_pin.sym} 2850 -870 0 0 {name=l250 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2810 -900 0 0 {name=l251 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -900 0 0 {name=l252 sig_type=std_logic lab=vdda}
-T {to output} 2900 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -800 0 0 {name=B3N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {to output, wide for mid-rail at ss_cold} 2900 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -800 0 0 {name=B3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -830 0 0 {name=l253 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2720 -770 0 0 {name=l254 sig_type=std_logic lab=y2n}
 C {lab_pin.sym} 2680 -800 0 0 {name=l255 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2720 -800 0 0 {name=l256 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -800 0 0 {name=B3P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -800 0 0 {name=B3P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -830 0 0 {name=l257 sig_type=std_logic lab=y2n}
 C {lab_pin.sym} 2850 -770 0 0 {name=l258 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2810 -800 0 0 {name=l259 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -800 0 0 {name=l260 sig_type=std_logic lab=vdda}
-T {to output, twin} 2900 -820 0 0 0.2 0.2 {}
+T {to output, wide for mid-rail at ss_cold, twin} 2900 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -700 0 0 {name=B4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -730 0 0 {name=l261 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2720 -670 0 0 {name=l262 sig_type=std_logic lab=vbcm}
@@ -437,23 +437,23 @@ C {lab_pin.sym} 2850 -670 0 0 {name=l266 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2810 -700 0 0 {name=l267 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2850 -700 0 0 {name=l268 sig_type=std_logic lab=vdda}
 T {refresh from the bias replica} 2900 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -600 0 0 {name=B5N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -600 0 0 {name=B5N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -630 0 0 {name=l269 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2720 -570 0 0 {name=l270 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2680 -600 0 0 {name=l271 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2720 -600 0 0 {name=l272 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -600 0 0 {name=B5P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -600 0 0 {name=B5P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -630 0 0 {name=l273 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2850 -570 0 0 {name=l274 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2810 -600 0 0 {name=l275 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2850 -600 0 0 {name=l276 sig_type=std_logic lab=vdda}
-T {refresh to the output CM target} 2900 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -500 0 0 {name=B6N L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {refresh to vcmi, n side does the work} 2900 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -500 0 0 {name=B6N L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -530 0 0 {name=l277 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2720 -470 0 0 {name=l278 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2680 -500 0 0 {name=l279 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2720 -500 0 0 {name=l280 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -500 0 0 {name=B6P L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -500 0 0 {name=B6P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -530 0 0 {name=l281 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 2850 -470 0 0 {name=l282 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2810 -500 0 0 {name=l283 sig_type=std_logic lab=p2b}
