@@ -35,13 +35,13 @@ cy2n y2n vssa 15f
 .options klu
 .control
 set num_threads=1
-save v(y1p) v(y1n) v(p2) v(rst) v(tpp) v(tpn) v(vgp) v(vgn) v(vinp) v(vinn) v(vrefp) v(vrefn)
+save v(supply) v(y1p) v(y1n) v(p2) v(rst) v(tpp) v(tpn) v(vgp) v(vgn) v(vinp) v(vinn) v(vrefp) v(vrefn)
 
 * normal clock: the first integrating phase after the common-mode reset
 tran 0.1n 840n
-let half = 0.5*v(p2)[0]
-meas tran t_rst when v(rst)=0.9 fall=1
-meas tran t_start when v(p2)=0.9 rise=1 from=$&t_rst
+let half = 0.5*v(supply)[0]
+meas tran t_rst when v(rst)=$&half fall=1
+meas tran t_start when v(p2)=$&half rise=1 from=$&t_rst
 let t25 = t_start + 25n
 let tpre = t_start - 0.5n
 let yd = v(y1p) - v(y1n)

@@ -7,11 +7,11 @@ caudsm clock and decision timing: non-overlap, early-phase lead, clock to dout
 
 .control
 set num_threads=1
-save v(clk) v(dout) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e)
+save v(supply) v(clk) v(dout) v(xdut.p1) v(xdut.p2) v(xdut.p1e) v(xdut.p2e)
 run
 
 * cycles 14 to 23 run after the common-mode reset; the clock rises at k times 62.5 ns
-let half = 0.5*v(clk)[length(v(clk))-1]
+let half = 0.5*v(supply)[0]
 let no12 = 1
 let no21 = 1
 let lead1 = 1
@@ -40,12 +40,14 @@ while k < 24
   let lead2 = min(lead2, p2_fall - p2e_fall)
 
   * dout moves only when the decision changes
+  let tb = tr - 1e-9
   let tw = tr + 20e-9
-  meas tran dcross when v(dout)=$&half cross=1 from=$&tr to=$&tw
-  if length(dcross) > 0
+  meas tran d_before find v(dout) at=$&tb
+  meas tran d_after find v(dout) at=$&tw
+  if abs(d_after - d_before) > half
+    meas tran dcross when v(dout)=$&half cross=1 from=$&tr to=$&tw
     let c2d = max(c2d, dcross - tr)
   end
-  unlet dcross
   let k = k + 1
 end
 let nonoverlap_12_ns = no12*1e9

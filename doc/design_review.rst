@@ -44,8 +44,8 @@ in the README's results table or in the design notes.
        vcmi and the CMFB node at the bias replica's vbcm, so both capacitor pairs start charged
        right. The counter sits in the clock generator and clears while en is low. vbcm comes from
        a replica of an OTA output branch.
-     - The startup bench at every corner; the own bench with the clock starting 0.5 us after en
-       (``make review-startup``).
+     - The startup bench at every corner (met, 12.5 mV worst); the own bench with the clock
+       starting 0.5 us after en (``make review-startup``), still 23 mV at ff_cold (design notes).
    * - 4
      - A short cascode, meant as the circuit fault that moves a model figure, moves none at OSR 32.
      - The fault check would prove nothing
@@ -64,7 +64,8 @@ in the README's results table or in the design notes.
        clock-to-dout budgets fail at one end.
      - Degrades margin
      - Non-overlap of 0.8 to 3.0 ns at every corner, dout valid 8 ns after the clock rise.
-     - The timing bench at ff_cold and ss_cold (``make review-timing``).
+     - The timing bench at ff_cold and ss_cold (``make review-timing``): non-overlap 0.86 to
+       1.87 ns, clock to dout 4.55 ns at worst.
    * - 7
      - The swing budget was set at ss_cold only, but PMOS saturation voltages grow with
        temperature, so at ss_hot the gain sags at the y1 peaks.

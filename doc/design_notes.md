@@ -49,8 +49,40 @@ sat at the edge of triode. L = 1 um sources and L = 0.5 um cascodes, with vbpc r
 
 In phase 1 OTA2 drives only the comparator and its CMFB capacitor, so at any useful current its
 crossover at ff_cold sat above 0.45 of the folding pole. The optimiser was given a load capacitor
-at each OTA output as a variable; it chose 68 fF on OTA2 and none on OTA1. OTA2's phase-2 time
-constant then sets the design at 3.05 ns against its 3 ns target (the capacitor table).
+at each OTA output as a variable. With 20 fF CMFB capacitors it chose 68 fF on OTA2 and none on
+OTA1; with the one-unit CMFB capacitors below it chose 32 fF.
+
+## First integrator slow at ss_cold
+
+The first full sign-off run (schematic) gave int1_settle 0.37 % at ss_cold, against 0.006 to
+0.03 % at the other corners.
+
+- Widening the output-side CMFB switches (4 and 8 um) and making the CMFB capacitors one unit
+  (53 fF), on the guess that a CMFB capacitor behind a mid-rail switch was charging late, made it
+  worse: 0.54 % at ss_cold and 0.19 % at ss_hot, from the heavier load.
+- The waveform at ss_cold then showed the cause. When the DAC step lands on Cs1, the virtual
+  grounds jump by about 0.4 V and drag the outputs the wrong way through Cint1, so OTA1 slews
+  0.6 V a side on a 20 uA tail. The optimiser's target for OTA1 went from 2 ns to 1.5 ns, which
+  raised its tail to 12 fingers (30 uA): 0.050 % at ss_cold, 0.009 % at ss_hot.
+
+The optimiser models linear settling only; slewing after the kick is what this corner showed.
+
+## Output common mode after enable
+
+The first run gave 14 to 39 mV against the 20 mV row, with the worst at ss_cold and ff_cold.
+Three causes were found and fixed.
+
+- The vbcm replica's half-tail device had 1.4 V across it while the OTA tail has 0.1 V, so vbcm
+  sat 10 to 19 mV under the sink gate voltage the OTAs need (loop-gain fixture, operating point).
+  The replica now has an input device at vcmi above its tail finger, so the bias cell takes vcmi;
+  the error is under 4.5 mV at every corner.
+- Switch charge on 20 fF CMFB capacitors shifted the common mode by several mV. The capacitors are
+  now one unit (53 fF), which the optimiser counts as output load.
+- The bench read the common mode 10 ns into each phase, while the integrators still slewed,
+  because its sample times were offset from the clock edges. It now reads 1 ns before each edge,
+  at the end of each phase, and prints the raw peak beside it.
+
+After these the rows read 3.4 to 12.5 mV (startup bench, all corners, schematic).
 
 ## Transient CPU time
 
@@ -65,3 +97,28 @@ The OTA1 swing bench (`make review-swing`) reaches 0.32 V a side at ss_hot befor
 6 dB, against the 0.35 V aim, and 0.42 V at ss_cold. Moving the output common mode down to 0.70 V
 took the margin from the NMOS side. Raising it slightly, or lowering the sinks' saturation voltage,
 is left to the corner work.
+
+## Runs asked for by the design review
+
+These were run on the schematic with `make review-timing`, `make review-swing` and
+`make review-startup` (benches/review.toml), after the fixes above.
+
+| run | corner | result |
+|---|---|---|
+| non-overlap, phase 1 to 2 and 2 to 1 | ff_cold | 0.86 ns, 0.86 ns |
+| non-overlap, phase 1 to 2 and 2 to 1 | ss_cold | 1.75 ns, 1.87 ns |
+| early-phase lead, p1e and p2e | ff_cold | 0.35 ns, 0.33 ns |
+| early-phase lead, p1e and p2e | ss_cold | 0.69 ns, 0.64 ns |
+| clock rise to dout | ff_cold | 2.15 ns |
+| clock rise to dout | ss_cold | 4.55 ns |
+| OTA1 swing a side at -6 dB gain | ss_hot | 0.32 V (aim 0.35 V) |
+| OTA1 swing a side at -6 dB gain | ss_cold | 0.42 V |
+| output CM, clock starting 0.5 us after en, int1 and int2 | tt | 7.3 mV, 6.3 mV |
+| same | ss_hot | 3.4 mV, 3.9 mV |
+| same | ss_cold | 5.6 mV, 4.9 mV |
+| same | ff_cold | 23.2 mV, 18.2 mV |
+| bias lines 0.5 us after en, against their final values | all | under 0.014 % |
+
+With the clock starting late, the 12-cycle reset ends 1.25 us after en, inside the row's window,
+and the first cycles after it leave int1's common mode 23 mV off at ff_cold. The locked start-up
+row (clock already running) is met; this case stays open for the corner work.
