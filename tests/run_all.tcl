@@ -51,7 +51,8 @@ foreach config $configs {
     } message]} {
         set last "could not run: $message"
     }
-    if {$last in {"SIGNOFF PASS" "SIGNOFF OPEN"}} {
+    # the verdict line goes on after its first two words, with the design's name
+    if {[regexp {^SIGNOFF (PASS|OPEN)( |$)} $last]} {
         incr passed
     } else {
         incr failed

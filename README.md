@@ -34,12 +34,31 @@ University, 1998, section 3.3.1), under a crossover bound that keeps each loop's
 ## Results
 
 All figures below are from the schematic (transistor-level leaf cells with junction areas, plus the
-estimated wire and MIM bottom-plate loads of the levels above), simulated by `signoff run
-signoff/caudsm.toml` on the commit that added this table. No block is drawn yet.
+estimated wire and MIM bottom-plate loads of the levels above). They were made by the sign-off run
+inside `make test` (`signoff run signoff/caudsm.toml`) in a clean clone of commit d7d7bc6; the
+circuits and benches have not changed since. No block is drawn yet, so int1_settle is judged on
+the schematic here.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-RESULTS_TABLE
+| power | at most 9 mW | 0.34 |  |  |  |
+| int1_settle | at most 0.2 % | 0.006 | 0.010 | 0.050 | 0.005 |
+| ota1_ph1_gain | at least 60 dB | 65.2 | 64.2 | 64.7 | 63.8 |
+| ota1_ph1_pm | at least 60 deg | 77.5 | 84.3 | 84.9 | 73.8 |
+| ota1_ph1_cm_pm | at least 60 deg | 85.2 | 82.2 | 71.4 | 86.9 |
+| ota1_ph2_gain | at least 60 dB | 65.2 | 63.9 | 64.7 | 63.8 |
+| ota1_ph2_pm | at least 60 deg | 79.5 | 84.6 | 85.5 | 76.4 |
+| ota1_ph2_cm_pm | at least 60 deg | 83.3 | 77.9 | 66.7 | 85.7 |
+| ota2_ph1_gain | at least 60 dB | 65.1 | 64.0 | 64.5 | 63.7 |
+| ota2_ph1_pm | at least 60 deg | 74.8 | 77.3 | 75.9 | 73.5 |
+| ota2_ph1_cm_pm | at least 60 deg | 80.5 | 74.2 | 61.2 | 83.2 |
+| ota2_ph2_gain | at least 60 dB | 65.1 | 63.7 | 64.5 | 63.7 |
+| ota2_ph2_pm | at least 60 deg | 85.9 | 90.0 | 91.5 | 83.7 |
+| ota2_ph2_cm_pm | at least 60 deg | 83.3 | 80.2 | 67.9 | 84.3 |
+| int1_startup | at most 20 mV | 4.5 | 3.4 | 4.4 | 12.5 |
+| int2_startup | at most 20 mV | 3.8 | 3.9 | 4.9 | 10.8 |
+| density_tt | 0.72 to 0.78 | 0.750 |  |  |  |
+| density | 0.72 to 0.78 | 0.750 | 0.750 | 0.750 | 0.750 |
 
 Figures not yet measured (the model, the self-test controller and its flow, the extracted core)
 are listed in `signoff/pending` with their reasons, and CI prints that list.
@@ -61,8 +80,8 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
     bash scripts/setup.sh && make test
 
 `make test` netlists the schematics, runs the script tests, then `signoff run` on every
-configuration in `signoff/`, and ends with a line `N passed, N failed`. It takes about 15 minutes on
-8 cores.
+configuration in `signoff/`, and ends with a line `N passed, N failed`. It took 25 minutes on 2
+cores (47 CPU-minutes), most of it in the four 160-cycle density runs.
 
 Other targets:
 
@@ -74,6 +93,8 @@ Other targets:
 | `make review-startup` | start-up with the clock starting 0.5 us after en |
 | `make review-timing` | non-overlap, early-phase lead and clock-to-dout at ff_cold and ss_cold |
 | `make review-swing` | OTA1 output swing at ss_hot and ss_cold |
+| `signoff sim benches/review.toml clkgen_timing` | the clock generator alone, every timing figure |
+| `signoff sim benches/review.toml cmp_timing` | the comparator alone: decision time, kickback, offset staircase |
 
 ## Ports of the top cell
 

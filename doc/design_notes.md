@@ -88,8 +88,13 @@ After these the rows read 3.4 to 12.5 mV (startup bench, all corners, schematic)
 
 The whole modulator first ran with a 0.1 ns print step, which ngspice also takes as its largest
 step: 1 us of simulation took 95 to 108 s. A 1 ns print step and KLU brought it to 31 s per us,
-so the 160-cycle density run takes about 5 minutes at tt, over the plan's 4-minute budget. The
-clock generator's transistors dominate the device count.
+so the 160-cycle density run takes about 5 minutes at tt and up to 9 at ff_cold, over the plan's
+4-minute budget. The clock generator's 202 transistors are half the device count.
+
+A whole CI run in a clean clone of commit d7d7bc6 under `taskset -c 0,1` took 25 minutes of wall
+time and 47 CPU-minutes. Its own verdict was wrong: the test runner compared signoff's whole last
+line with `SIGNOFF OPEN`, but that line goes on with the design's name, so a correct OPEN counted
+as a failure. The runner now matches the verdict's first two words.
 
 ## Output swing at ss_hot
 
