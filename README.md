@@ -35,8 +35,8 @@ University, 1998, section 3.3.1), under a crossover bound that keeps each loop's
 
 All figures below are from the schematic (transistor-level leaf cells with junction areas, plus the
 estimated wire and MIM bottom-plate loads of the levels above). They were made by the sign-off run
-inside `make test` (`signoff run signoff/caudsm.toml`) in a clean clone of commit d7d7bc6; the
-circuits and benches have not changed since. No block is drawn yet, so int1_settle is judged on
+inside `make test` (`signoff run signoff/caudsm.toml`) in a clean clone of commit d7d7bc6, and
+again, with the same values, in a clean clone of commit 20c26cd. No block is drawn yet, so int1_settle is judged on
 the schematic here.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
@@ -81,7 +81,7 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 
 `make test` netlists the schematics, runs the script tests, then `signoff run` on every
 configuration in `signoff/`, and ends with a line `N passed, N failed`. It took 25 minutes on 2
-cores (47 CPU-minutes), most of it in the four 160-cycle density runs.
+cores and 9.4 minutes on 8 (43 to 47 CPU-minutes), most of it in the four 160-cycle density runs.
 
 Other targets:
 

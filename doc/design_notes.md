@@ -94,7 +94,8 @@ so the 160-cycle density run takes about 5 minutes at tt and up to 9 at ff_cold,
 A whole CI run in a clean clone of commit d7d7bc6 under `taskset -c 0,1` took 25 minutes of wall
 time and 47 CPU-minutes. Its own verdict was wrong: the test runner compared signoff's whole last
 line with `SIGNOFF OPEN`, but that line goes on with the design's name, so a correct OPEN counted
-as a failure. The runner now matches the verdict's first two words.
+as a failure. The runner now matches the verdict's first two words. On commit 20c26cd, on 8 cores,
+`.ci/run` in a clean clone ended `22 passed, 0 failed` after 9.4 minutes, with SIGNOFF OPEN.
 
 ## Output swing at ss_hot
 
