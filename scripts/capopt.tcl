@@ -214,17 +214,21 @@ proc capopt::size_caps {in char it1 it2} {
 }
 
 # Currents: each OTA's tail is scaled until its worst time constant meets its target, since
-# tau goes as 1/Gm at constant current density; twelve rounds settle to well under 1 %
+# tau goes as 1/Gm at constant current density. Where the crossover bound holds tau up, the steps
+# shrink slowly, so the rounds are many and the last step is checked
 proc capopt::solve {in char} {
     set it1 [expr {[dict get $in it1_max]/4.0}]
     set it2 [expr {[dict get $in it2_max]/4.0}]
-    for {set round 0} {$round < 12} {incr round} {
+    for {set round 0} {$round < 40} {incr round} {
         lassign [size_caps $in $char $it1 $it2] cint1 cint2 cl1 cl2 worst
         set slow [dict get [judge $in $char $it1 $it2 $cint1 $cint2 $cl1 $cl2] slow]
         set need1 [expr {max([dict get $slow tau11], [dict get $slow tau12])/[dict get $in tau1_target]}]
         set need2 [expr {max([dict get $slow tau21], [dict get $slow tau22])/[dict get $in tau2_target]}]
         set it1 [expr {$it1*$need1}]
         set it2 [expr {$it2*$need2}]
+    }
+    if {abs($need1 - 1.0) > 0.01 || abs($need2 - 1.0) > 0.01} {
+        error [format "capopt: the tail currents did not settle (last steps %.3f and %.3f)" $need1 $need2]
     }
     if {$it1 > [dict get $in it1_max] || $it2 > [dict get $in it2_max]} {
         error [format "capopt: the targets need %.1f and %.1f uA of tail, over the budget" [expr {$it1*1e6}] [expr {$it2*1e6}]]

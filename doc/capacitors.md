@@ -30,4 +30,4 @@ Worst time constant against its target: 0.81 of it on phase 1, 0.99 on phase 2 (
 
 ## Before rounding
 
-The optimiser's continuous answer: Cint1 400 fF, Cint2 200 fF, load capacitors 0 and 20 fF, tails 24.3 and 18.1 uA, worst time constant 1.03 of its target.
+The optimiser's continuous answer: Cint1 400 fF, Cint2 200 fF, load capacitors 0 and 17 fF, tails 24.0 and 17.7 uA, worst time constant 1.04 of its target.

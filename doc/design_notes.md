@@ -128,3 +128,11 @@ These were run on the schematic with `make review-timing`, `make review-swing` a
 With the clock starting late, the 12-cycle reset ends 1.25 us after en, inside the row's window,
 and the first cycles after it leave int1's common mode 23 mV off at ff_cold. The locked start-up
 row (clock already running) is met; this case stays open for the corner work.
+
+## Optimiser current search stopped early
+
+A check added on the optimiser's last step showed that its twelve rounds of current scaling had
+not settled: OTA1's last step was 0.95. Starting at a quarter of the budget, the crossover bound
+holds tau up, so the steps shrink slowly. It now runs forty rounds and fails unless both last
+steps are within 1 %. The chosen values in the capacitor table did not change; only its
+continuous answer moved, to tails of 24.0 and 17.7 uA.
