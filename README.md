@@ -36,7 +36,7 @@ University, 1998, section 3.3.1), under a crossover bound that keeps each loop's
 All figures below are from the schematic (transistor-level leaf cells with junction areas, plus the
 estimated wire and MIM bottom-plate loads of the levels above). They were made by the sign-off run
 inside `make test` (`signoff run signoff/caudsm.toml`) in a clean clone of commit d7d7bc6, and
-again, with the same values, in a clean clone of commit 20c26cd. No block is drawn yet, so int1_settle is judged on
+again, with the same values, in clean clones of commits 20c26cd and d188e28. No block is drawn yet, so int1_settle is judged on
 the schematic here.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |

@@ -95,7 +95,8 @@ A whole CI run in a clean clone of commit d7d7bc6 under `taskset -c 0,1` took 25
 time and 47 CPU-minutes. Its own verdict was wrong: the test runner compared signoff's whole last
 line with `SIGNOFF OPEN`, but that line goes on with the design's name, so a correct OPEN counted
 as a failure. The runner now matches the verdict's first two words. On commit 20c26cd, on 8 cores,
-`.ci/run` in a clean clone ended `22 passed, 0 failed` after 9.4 minutes, with SIGNOFF OPEN.
+`.ci/run` in a clean clone ended `22 passed, 0 failed` after 9.4 minutes, with SIGNOFF OPEN; on
+commit d188e28 the same, after 13.5 minutes, with the same figures.
 
 ## Output swing at ss_hot
 
