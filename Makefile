@@ -9,9 +9,11 @@ CONFIG := signoff/caudsm.toml
 REVIEW := benches/review.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlist density test check caps ota-char review-startup review-timing review-swing clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-all: netlist
+.PHONY: all netlist layout layout-png density test check caps ota-char review-startup review-timing review-swing review-crossed clean
+
+all: netlist layout
 
 # leaf netlists from the schematics
 netlist: $(NETLISTS)
@@ -22,12 +24,27 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "netlist of $* has no .subckt"; rm -f $@; exit 1; }
 
+# the drawn first integrator: Magic draws it from layout/ and writes build/layout/caudsm_int1.gds
+layout: $(BUILD)/layout/caudsm_int1.gds
+
+$(BUILD)/layout/caudsm_int1.gds: $(wildcard layout/*.tcl)
+	@mkdir -p $(@D)
+	rm -f $(@D)/*.mag $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/caudsm_int1.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep 'caudsm_int1:' $(@D)/magic.log
+	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/magic.log; exit 1; }
+
+# the layout picture in the README
+layout-png: layout
+	$(PYTHON_EXE) scripts/render_layout.py $(BUILD)/layout/caudsm_int1.gds doc/caudsm_int1_layout.png
+
 # the whole modulator at tt, printing its ones density
-density: netlist
+density: netlist layout
 	signoff sim $(CONFIG) dc_density --corner tt
 
 # script tests, then every sign-off configuration, with a closing count
-test: netlist
+test: netlist layout
 	tclsh tests/run_all.tcl
 
 check: test
@@ -42,14 +59,20 @@ ota-char: netlist
 	tclsh scripts/ota_char_collect.tcl $(BUILD)/ota_char/spec data/ota_char.txt
 
 # runs asked for by the design review; their results are recorded in the design notes
-review-startup: netlist
-	signoff sim $(REVIEW) startup_late_clock --out $(BUILD)/review_startup -j $(JOBS)
+review-startup: netlist layout
+	signoff sim $(CONFIG) startup_late_clock --out $(BUILD)/review_startup -j $(JOBS)
 
 review-timing: netlist
 	signoff sim $(REVIEW) timing --corner ff_cold,ss_cold --out $(BUILD)/review_timing -j $(JOBS)
 
-review-swing: netlist
-	signoff sim $(REVIEW) swing --corner ss_hot,ss_cold --out $(BUILD)/review_swing -j $(JOBS)
+review-swing: netlist layout
+	signoff sim $(CONFIG) swing --corner tt,ss_hot,ss_cold,ff_cold --out $(BUILD)/review_swing -j $(JOBS)
+
+# each block's shortest bench at the crossed corners, int1 extracted
+review-crossed: netlist layout
+	for bench in settle ota1_ph1 ota2_ph1 swing sampling startup clkgen_timing cmp_timing; do \
+	  signoff sim benches/crossed.toml $$bench --out $(BUILD)/review_crossed/$$bench -j $(JOBS) || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -17,7 +17,8 @@ crefn vrefn 0 1n
 vcm_src cm_src 0 0.9
 rcm cm_src vcm 20
 ccm vcm 0 1n
-vcmi_src cmi_src 0 0.7
+.param vcmi_level=0.7
+vcmi_src cmi_src 0 {vcmi_level}
 rcmi cmi_src vcmi 20
 ccmi vcmi 0 1n
 

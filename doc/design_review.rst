@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading it against the requirements and working
-concrete cases by hand. A second reading of the plan added the last row. Each row gives the
+concrete cases by hand. A second reading of the plan added row 9. Rows 10 to 15 come from a review
+of the first cut, each found by a run outside the project and repeated here. Each row gives the
 failing case, how bad it is, the fix, and the test or run that now covers it. Runs named here are
 in the README's results table or in the design notes.
 
@@ -51,7 +52,8 @@ in the README's results table or in the design notes.
      - The fault check would prove nothing
      - The model-moving fault is an OTA1 input device with fewer fingers than its twin; the short
        cascode is caught by the gain rows.
-     - Not built yet: the planted faults come with the model (listed as pending).
+     - Not built yet: the input-finger fault comes with the model (listed as pending). The short
+       cascode (0.3 um, drawn in the schematic and the layout alike) fails ota1_ph1_gain.
    * - 5
      - With the input shorted the loop idles in the pattern 1001, so a counter enabled a cycle
        late still reads 512.
@@ -87,3 +89,44 @@ in the README's results table or in the design notes.
        stretched to 200 ns, and divides by that step. The capacitor ratio is printed apart, as
        ``step_ratio``; an open unit capacitor is left to LVS and that figure.
      - The settle bench at every corner.
+   * - 10
+     - Transmission gates near mid-rail at ss_cold pass 0.9 to 1.1 V only in weak inversion. The
+       int1 input switch kept 7.4 mV of its step, the self-test short 47 mV, int2's y1 switch
+       41 mV and C2b's return to vcm 44 mV. The +0.45 V density input avoids the zone, but a
+       -6 dBFS tone crosses it every cycle.
+     - Degrades SNDR and the self-test offset
+     - The four switches were widened (16/32 um, C2b's 8/16 um). They are bottom-plate switches,
+       so their larger charge does not reach the integrated charge.
+     - The sampling bench (own rows sampling_*) at every corner: 0.035 mV or less on int1's
+       switches, 0.13 mV or less on int2's.
+   * - 11
+     - OTA1 reached 0.32 V a side at ss_hot before its gain fell 6 dB, against the 0.35 V that
+       the loop's y1 needs at -3 dBFS.
+     - Degrades SNDR near full scale
+     - The NMOS cascodes and sinks of both OTAs run at half the current density, with the vbcm
+       replica to match, and the vbpc and vbnc diodes were resized to restore the margins.
+     - The swing bench (own rows ota1_swing_high and ota1_swing_low) at every corner.
+   * - 12
+     - With the clock starting 0.5 us after en, int1's common mode was 23 mV off at ff_cold in
+       the first cycles after the reset.
+     - Degrades margin (a late clock at power-up)
+     - No change aimed at it. After the OTA and switch changes it reads 18.1 mV at ff_cold.
+     - The startup_late_clock bench (own rows for both integrators) at every corner.
+   * - 13
+     - vcmi had become a pin of its own with no stated range.
+     - Missing information
+     - The settle and startup benches were run at 0.65 and 0.75 V (design notes), and the
+       README's port table gives the range.
+     - The runs recorded in the design notes.
+   * - 14
+     - An ngspice output file (bsim4v5.out) was committed at the root.
+     - Housekeeping
+     - Removed, and ``*.out`` is ignored.
+     - ``.gitignore``.
+   * - 15
+     - The specification's ranges cross at corners that the four locked ones leave out (slow
+       and cold at 1.98 V, fast and hot at 1.62 V, sf and fs, passives against transistors).
+     - Unknown until run
+     - Each block's shortest bench was run at eight crossed corners (design notes). Nothing
+       failed.
+     - ``make review-crossed`` (benches/crossed.toml), run outside CI.

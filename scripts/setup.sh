@@ -17,7 +17,7 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 # check what no package brings
-for tool in signoff ngspice xschem tclsh make; do
+for tool in signoff ngspice xschem tclsh make magic netgen klayout; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is missing" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-}/sky130A" ] || { echo "setup: no sky130A kit under PDK_ROOT='${PDK_ROOT:-}'" >&2; exit 1; }

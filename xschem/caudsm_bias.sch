@@ -91,12 +91,12 @@ C {lab_pin.sym} 620 -750 0 0 {name=l46 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 580 -780 0 0 {name=l47 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 620 -780 0 0 {name=l48 sig_type=std_logic lab=vssa}
 T {1 finger} 660 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -880 0 0 {name=MP2 L=2 W=0.7 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -880 0 0 {name=MP2 L=2 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -910 0 0 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 620 -850 0 0 {name=l50 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 580 -880 0 0 {name=l51 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 620 -880 0 0 {name=l52 sig_type=std_logic lab=vdda}
-T {weak, leaves 0.2 V across the sources} 660 -900 0 0 0.2 0.2 {}
+T {sets 0.21 to 0.36 V across the sources} 660 -900 0 0 0.2 0.2 {}
 T {vbnc leg, 2.5 uA} 900 -950 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -880 0 0 {name=MP3 L=1 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -910 0 0 {name=l53 sig_type=std_logic lab=vdda}
@@ -104,12 +104,12 @@ C {lab_pin.sym} 920 -850 0 0 {name=l54 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 880 -880 0 0 {name=l55 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 -880 0 0 {name=l56 sig_type=std_logic lab=vdda}
 T {1 finger} 960 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -780 0 0 {name=MN3 L=2 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -780 0 0 {name=MN3 L=2 W=0.85 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -810 0 0 {name=l57 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 920 -750 0 0 {name=l58 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 880 -780 0 0 {name=l59 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 920 -780 0 0 {name=l60 sig_type=std_logic lab=vssa}
-T {weak, leaves 0.15 V across the sinks} 960 -800 0 0 0.2 0.2 {}
+T {sets 0.10 to 0.16 V across the sinks} 960 -800 0 0 0.2 0.2 {}
 T {vbn leg, 10 uA} 1200 -950 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -880 0 0 {name=MP4 L=1 W=20 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -910 0 0 {name=l61 sig_type=std_logic lab=vdda}
@@ -142,21 +142,21 @@ C {lab_pin.sym} 1520 -650 0 0 {name=l78 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1480 -680 0 0 {name=l79 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 -680 0 0 {name=l80 sig_type=std_logic lab=vssa}
 T {tail finger, sees the OTA tail's drain voltage} 1560 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -880 0 0 {name=MP5C L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -880 0 0 {name=MP5C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -910 0 0 {name=l81 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1820 -850 0 0 {name=l82 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1780 -880 0 0 {name=l83 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1820 -880 0 0 {name=l84 sig_type=std_logic lab=vdda}
-T {cascode finger} 1860 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -780 0 0 {name=MN5C L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two cascode fingers} 1860 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -780 0 0 {name=MN5C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -810 0 0 {name=l85 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1820 -750 0 0 {name=l86 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1780 -780 0 0 {name=l87 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1820 -780 0 0 {name=l88 sig_type=std_logic lab=vssa}
-T {cascode finger} 1860 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -680 0 0 {name=MN5S L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {two cascode fingers} 1860 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -680 0 0 {name=MN5S L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -710 0 0 {name=l89 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1820 -650 0 0 {name=l90 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1780 -680 0 0 {name=l91 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1820 -680 0 0 {name=l92 sig_type=std_logic lab=vssa}
-T {sink finger, diode through the cascode} 1860 -700 0 0 0.2 0.2 {}
+T {two sink fingers, diode through the cascode} 1860 -700 0 0 0.2 0.2 {}

@@ -45,68 +45,68 @@ C {ipin.sym} -400 -380 0 0 {name=p37 lab=rst}
 C {ipin.sym} -400 -360 0 0 {name=p38 lab=rstb}
 C {iopin.sym} -400 -340 0 0 {name=p39 lab=vdda}
 C {iopin.sym} -400 -320 0 0 {name=p40 lab=vssa}
-T {OTA1, folded cascode, 2.5 uA a finger, tail from the capacitor table} 0 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {OTA1, folded cascode, tail from the capacitor table} 0 -1200 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 -1070 0 0 {name=l2 sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 -1100 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -1100 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {source, 30 uA, long for ro} 60 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M4 L=1 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {source, 50 uA, long for ro} 60 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M4 L=1 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1130 0 0 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -1070 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 280 -1100 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 -1100 0 0 {name=l8 sig_type=std_logic lab=vdda}
 T {source, twin of M3} 360 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=M5 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=M5 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l9 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 -970 0 0 {name=l10 sig_type=std_logic lab=oap}
 C {lab_pin.sym} -20 -1000 0 0 {name=l11 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 -1000 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {cascode, 15 uA} 60 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=M6 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode, 25 uA, full density to keep the folding pole} 60 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=M6 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1030 0 0 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 -970 0 0 {name=l14 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 280 -1000 0 0 {name=l15 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 320 -1000 0 0 {name=l16 sig_type=std_logic lab=vdda}
 T {cascode, twin of M5} 360 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -880 0 0 {name=M1 L=0.3 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -880 0 0 {name=M1 L=0.3 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -910 0 0 {name=l17 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 -850 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -880 0 0 {name=l19 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 -880 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {input, gm/id near 20} 60 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -880 0 0 {name=M2 L=0.3 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input, 12 um fingers, weak inversion} 60 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -880 0 0 {name=M2 L=0.3 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -910 0 0 {name=l21 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 -850 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 -880 0 0 {name=l23 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 320 -880 0 0 {name=l24 sig_type=std_logic lab=vssa}
 T {input, twin of M1} 360 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -780 0 0 {name=M0 L=1 W=24 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -780 0 0 {name=M0 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -810 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 170 -750 0 0 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 130 -780 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 170 -780 0 0 {name=l28 sig_type=std_logic lab=vssa}
-T {tail, 30 uA} 210 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 50 uA} 210 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l29 sig_type=std_logic lab=oap}
 C {lab_pin.sym} 20 -650 0 0 {name=l30 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 -680 0 0 {name=l31 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 -680 0 0 {name=l32 sig_type=std_logic lab=vssa}
-T {cascode, 15 uA} 60 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode, 25 uA, half density for swing} 60 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -710 0 0 {name=l33 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 320 -650 0 0 {name=l34 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -680 0 0 {name=l35 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 320 -680 0 0 {name=l36 sig_type=std_logic lab=vssa}
 T {cascode, twin of M7} 360 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -610 0 0 {name=l37 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 -550 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -20 -580 0 0 {name=l39 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 20 -580 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {sink, set by CMFB} 60 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=12 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, set by CMFB, density of the vbcm replica} 60 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -610 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 -550 0 0 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 280 -580 0 0 {name=l43 sig_type=std_logic lab=cmfb}
@@ -130,45 +130,45 @@ C {lab_pin.sym} 900 -1010 0 0 {name=l51 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 900 -950 0 0 {name=l52 sig_type=std_logic lab=y1n}
 T {Cint1, twin} 930 -1000 0 0 0.2 0.2 {}
 T {Sampling and top-plate switches} 1200 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1100 0 0 {name=SINPN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1100 0 0 {name=SINPN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -1130 0 0 {name=l53 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1220 -1070 0 0 {name=l54 sig_type=std_logic lab=cs1bp}
 C {lab_pin.sym} 1180 -1100 0 0 {name=l55 sig_type=std_logic lab=p1v}
 C {lab_pin.sym} 1220 -1100 0 0 {name=l56 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -1100 0 0 {name=SINPP L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -1100 0 0 {name=SINPP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -1130 0 0 {name=l57 sig_type=std_logic lab=cs1bp}
 C {lab_pin.sym} 1350 -1070 0 0 {name=l58 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1310 -1100 0 0 {name=l59 sig_type=std_logic lab=p1vb}
 C {lab_pin.sym} 1350 -1100 0 0 {name=l60 sig_type=std_logic lab=vdda}
-T {input, swings 0.45 to 1.35 V} 1400 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1000 0 0 {name=SINNN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input, 0.45 to 1.35 V, wide for the 0.9 to 1.1 V dead zone at ss_cold} 1400 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1000 0 0 {name=SINNN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l61 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1220 -970 0 0 {name=l62 sig_type=std_logic lab=cs1bn}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l63 sig_type=std_logic lab=p1v}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l64 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -1000 0 0 {name=SINNP L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -1000 0 0 {name=SINNP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -1030 0 0 {name=l65 sig_type=std_logic lab=cs1bn}
 C {lab_pin.sym} 1350 -970 0 0 {name=l66 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1310 -1000 0 0 {name=l67 sig_type=std_logic lab=p1vb}
 C {lab_pin.sym} 1350 -1000 0 0 {name=l68 sig_type=std_logic lab=vdda}
 T {input, twin} 1400 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -900 0 0 {name=SSTPN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -900 0 0 {name=SSTPN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -930 0 0 {name=l69 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1220 -870 0 0 {name=l70 sig_type=std_logic lab=cs1bp}
 C {lab_pin.sym} 1180 -900 0 0 {name=l71 sig_type=std_logic lab=p1s}
 C {lab_pin.sym} 1220 -900 0 0 {name=l72 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -900 0 0 {name=SSTPP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -900 0 0 {name=SSTPP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -930 0 0 {name=l73 sig_type=std_logic lab=cs1bp}
 C {lab_pin.sym} 1350 -870 0 0 {name=l74 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1310 -900 0 0 {name=l75 sig_type=std_logic lab=p1sb}
 C {lab_pin.sym} 1350 -900 0 0 {name=l76 sig_type=std_logic lab=vdda}
-T {self-test short to vcm} 1400 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -800 0 0 {name=SSTNN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {self-test short to vcm, as wide as the input for the dead zone} 1400 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -800 0 0 {name=SSTNN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -830 0 0 {name=l77 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1220 -770 0 0 {name=l78 sig_type=std_logic lab=cs1bn}
 C {lab_pin.sym} 1180 -800 0 0 {name=l79 sig_type=std_logic lab=p1s}
 C {lab_pin.sym} 1220 -800 0 0 {name=l80 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -800 0 0 {name=SSTNP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -800 0 0 {name=SSTNP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -830 0 0 {name=l81 sig_type=std_logic lab=cs1bn}
 C {lab_pin.sym} 1350 -770 0 0 {name=l82 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1310 -800 0 0 {name=l83 sig_type=std_logic lab=p1sb}
@@ -294,28 +294,28 @@ C {lab_pin.sym} 2350 -970 0 0 {name=l166 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2310 -1000 0 0 {name=l167 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -1000 0 0 {name=l168 sig_type=std_logic lab=vdda}
 T {near 0.65 V, n side} 2400 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -900 0 0 {name=A2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -900 0 0 {name=A2N L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -930 0 0 {name=l169 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2220 -870 0 0 {name=l170 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2180 -900 0 0 {name=l171 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -900 0 0 {name=l172 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -900 0 0 {name=A2P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -900 0 0 {name=A2P L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -930 0 0 {name=l173 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2350 -870 0 0 {name=l174 sig_type=std_logic lab=cap}
 C {lab_pin.sym} 2310 -900 0 0 {name=l175 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -900 0 0 {name=l176 sig_type=std_logic lab=vdda}
-T {to output, wide for mid-rail at ss_cold} 2400 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -800 0 0 {name=A3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {to output, wide for the dead zone at ss_cold} 2400 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -800 0 0 {name=A3N L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -830 0 0 {name=l177 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2220 -770 0 0 {name=l178 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2180 -800 0 0 {name=l179 sig_type=std_logic lab=p2}
 C {lab_pin.sym} 2220 -800 0 0 {name=l180 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2330 -800 0 0 {name=A3P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2330 -800 0 0 {name=A3P L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2350 -830 0 0 {name=l181 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2350 -770 0 0 {name=l182 sig_type=std_logic lab=can}
 C {lab_pin.sym} 2310 -800 0 0 {name=l183 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 2350 -800 0 0 {name=l184 sig_type=std_logic lab=vdda}
-T {to output, wide for mid-rail at ss_cold, twin} 2400 -820 0 0 0.2 0.2 {}
+T {to output, twin} 2400 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2200 -700 0 0 {name=A4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2220 -730 0 0 {name=l185 sig_type=std_logic lab=cat}
 C {lab_pin.sym} 2220 -670 0 0 {name=l186 sig_type=std_logic lab=vbcm}
@@ -368,28 +368,28 @@ C {lab_pin.sym} 2850 -970 0 0 {name=l218 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2810 -1000 0 0 {name=l219 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -1000 0 0 {name=l220 sig_type=std_logic lab=vdda}
 T {near 0.65 V, n side} 2900 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -900 0 0 {name=B2N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -900 0 0 {name=B2N L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -930 0 0 {name=l221 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2720 -870 0 0 {name=l222 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2680 -900 0 0 {name=l223 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2720 -900 0 0 {name=l224 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -900 0 0 {name=B2P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -900 0 0 {name=B2P L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -930 0 0 {name=l225 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 2850 -870 0 0 {name=l226 sig_type=std_logic lab=cbp}
 C {lab_pin.sym} 2810 -900 0 0 {name=l227 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -900 0 0 {name=l228 sig_type=std_logic lab=vdda}
-T {to output, wide for mid-rail at ss_cold} 2900 -920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -800 0 0 {name=B3N L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {to output, wide for the dead zone at ss_cold} 2900 -920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -800 0 0 {name=B3N L=0.15 W=12 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -830 0 0 {name=l229 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2720 -770 0 0 {name=l230 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2680 -800 0 0 {name=l231 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 2720 -800 0 0 {name=l232 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 2830 -800 0 0 {name=B3P L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2830 -800 0 0 {name=B3P L=0.15 W=24 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2850 -830 0 0 {name=l233 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 2850 -770 0 0 {name=l234 sig_type=std_logic lab=cbn}
 C {lab_pin.sym} 2810 -800 0 0 {name=l235 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 2850 -800 0 0 {name=l236 sig_type=std_logic lab=vdda}
-T {to output, wide for mid-rail at ss_cold, twin} 2900 -820 0 0 0.2 0.2 {}
+T {to output, twin} 2900 -820 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2700 -700 0 0 {name=B4N L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -730 0 0 {name=l237 sig_type=std_logic lab=cbt}
 C {lab_pin.sym} 2720 -670 0 0 {name=l238 sig_type=std_logic lab=vbcm}

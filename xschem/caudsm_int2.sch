@@ -43,7 +43,7 @@ C {ipin.sym} -400 -420 0 0 {name=p35 lab=rst}
 C {ipin.sym} -400 -400 0 0 {name=p36 lab=rstb}
 C {iopin.sym} -400 -380 0 0 {name=p37 lab=vdda}
 C {iopin.sym} -400 -360 0 0 {name=p38 lab=vssa}
-T {OTA2, folded cascode, 2.5 uA a finger, tail from the capacitor table} 0 -1200 0 0 0.4 0.4 {}
+T {OTA2, folded cascode, tail from the capacitor table} 0 -1200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 -1070 0 0 {name=l2 sig_type=std_logic lab=fa}
@@ -86,25 +86,25 @@ C {lab_pin.sym} 170 -750 0 0 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 130 -780 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 170 -780 0 0 {name=l28 sig_type=std_logic lab=vssa}
 T {tail, 20 uA} 210 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l29 sig_type=std_logic lab=oap}
 C {lab_pin.sym} 20 -650 0 0 {name=l30 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 -680 0 0 {name=l31 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 -680 0 0 {name=l32 sig_type=std_logic lab=vssa}
-T {cascode, 10 uA} 60 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode, 10 uA, half density as in OTA1} 60 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -710 0 0 {name=l33 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 320 -650 0 0 {name=l34 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -680 0 0 {name=l35 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 320 -680 0 0 {name=l36 sig_type=std_logic lab=vssa}
 T {cascode, twin of M7} 360 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -610 0 0 {name=l37 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 -550 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -20 -580 0 0 {name=l39 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 20 -580 0 0 {name=l40 sig_type=std_logic lab=vssa}
-T {sink, set by CMFB} 60 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink, set by CMFB, density of the vbcm replica} 60 -600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -610 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 -550 0 0 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 280 -580 0 0 {name=l43 sig_type=std_logic lab=cmfb}
@@ -144,23 +144,23 @@ C {lab_pin.sym} 900 -790 0 0 {name=l59 sig_type=std_logic lab=y2n}
 C {lab_pin.sym} 900 -730 0 0 {name=l60 sig_type=std_logic lab=vssa}
 T {load, twin} 930 -780 0 0 0.2 0.2 {}
 T {Sampling and top-plate switches} 1200 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1100 0 0 {name=SAPN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1100 0 0 {name=SAPN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -1130 0 0 {name=l61 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 1220 -1070 0 0 {name=l62 sig_type=std_logic lab=c2ap}
 C {lab_pin.sym} 1180 -1100 0 0 {name=l63 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1220 -1100 0 0 {name=l64 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -1100 0 0 {name=SAPP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -1100 0 0 {name=SAPP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -1130 0 0 {name=l65 sig_type=std_logic lab=c2ap}
 C {lab_pin.sym} 1350 -1070 0 0 {name=l66 sig_type=std_logic lab=y1p}
 C {lab_pin.sym} 1310 -1100 0 0 {name=l67 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1350 -1100 0 0 {name=l68 sig_type=std_logic lab=vdda}
-T {samples y1} 1400 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1000 0 0 {name=SANN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {samples y1, wide for the dead zone at ss_cold} 1400 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1000 0 0 {name=SANN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l69 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 1220 -970 0 0 {name=l70 sig_type=std_logic lab=c2an}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l71 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l72 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -1000 0 0 {name=SANP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -1000 0 0 {name=SANP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -1030 0 0 {name=l73 sig_type=std_logic lab=c2an}
 C {lab_pin.sym} 1350 -970 0 0 {name=l74 sig_type=std_logic lab=y1n}
 C {lab_pin.sym} 1310 -1000 0 0 {name=l75 sig_type=std_logic lab=p1b}
@@ -188,23 +188,23 @@ C {lab_pin.sym} 1350 -770 0 0 {name=l90 sig_type=std_logic lab=c2an}
 C {lab_pin.sym} 1310 -800 0 0 {name=l91 sig_type=std_logic lab=p2b}
 C {lab_pin.sym} 1350 -800 0 0 {name=l92 sig_type=std_logic lab=vdda}
 T {twin} 1400 -820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -700 0 0 {name=SBCPN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -700 0 0 {name=SBCPN L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -730 0 0 {name=l93 sig_type=std_logic lab=c2bp}
 C {lab_pin.sym} 1220 -670 0 0 {name=l94 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1180 -700 0 0 {name=l95 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1220 -700 0 0 {name=l96 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -700 0 0 {name=SBCPP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -700 0 0 {name=SBCPP L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -730 0 0 {name=l97 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1350 -670 0 0 {name=l98 sig_type=std_logic lab=c2bp}
 C {lab_pin.sym} 1310 -700 0 0 {name=l99 sig_type=std_logic lab=p1b}
 C {lab_pin.sym} 1350 -700 0 0 {name=l100 sig_type=std_logic lab=vdda}
-T {DAC cap to the reference CM} 1400 -720 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=SBCNN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {DAC cap to vcm, wide for the dead zone at ss_cold} 1400 -720 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -600 0 0 {name=SBCNN L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -630 0 0 {name=l101 sig_type=std_logic lab=c2bn}
 C {lab_pin.sym} 1220 -570 0 0 {name=l102 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1180 -600 0 0 {name=l103 sig_type=std_logic lab=p1}
 C {lab_pin.sym} 1220 -600 0 0 {name=l104 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -600 0 0 {name=SBCNP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -600 0 0 {name=SBCNP L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -630 0 0 {name=l105 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 1350 -570 0 0 {name=l106 sig_type=std_logic lab=c2bn}
 C {lab_pin.sym} 1310 -600 0 0 {name=l107 sig_type=std_logic lab=p1b}

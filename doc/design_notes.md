@@ -100,10 +100,44 @@ commit d188e28 the same, after 13.5 minutes, with the same figures.
 
 ## Output swing at ss_hot
 
-The OTA1 swing bench (`make review-swing`) reaches 0.32 V a side at ss_hot before the gain falls
-6 dB, against the 0.35 V aim, and 0.42 V at ss_cold. Moving the output common mode down to 0.70 V
-took the margin from the NMOS side. Raising it slightly, or lowering the sinks' saturation voltage,
-is left to the corner work.
+The OTA1 swing bench reached 0.32 V a side at ss_hot before the gain fell 6 dB, against the
+0.35 V that the loop needs, and 0.42 V at ss_cold. An operating point at the edge of the swing
+showed both stacks running out together: the PMOS cascode (0.17 V saturation voltage) on the
+high side and the NMOS cascode above a sink with 0.06 V of margin on the low side.
+
+- Doubling the fingers of OTA1's PMOS cascodes, NMOS cascodes and sinks (half the current
+  density), with the vbcm replica's sink and cascodes doubled to match and a stronger vbnc diode,
+  gave 0.369 V, but the sinks lost their margin and the gain at the swing bench's peak fell to
+  61.2 dB.
+- A weaker vbnc diode (0.7 um) gave back the gain (65.7 dB) and took the swing to 0.346 V.
+- The final sizes keep the PMOS cascodes at 6 fingers, because the doubled ones lowered the
+  folding pole from 351 to 300 MHz at ss_hot (benches/ota_char.sp), and raise vbpc instead with a
+  stronger diode (1 um), which lifts the folding nodes by about 50 mV. The vbnc diode is 0.85 um.
+  OTA2's cascodes and sinks follow the same density, because both OTAs share vbnc and vbcm.
+
+The swing is now 0.378 V a side at ss_hot and 0.457 V at ss_cold, and it is an own row of the
+sign-off at every corner (swing bench, schematic). OTA gain stays 61.9 dB or more and phase
+margin 71 degrees or more at every corner.
+
+## Sampling switches in the dead zone at ss_cold
+
+At ss, 1.62 V and -40 C a transmission gate passes 0.9 to 1.1 V only in weak inversion. The new
+sampling bench (benches/sampling.sp) samples every switch at the moment its top plate starts to
+open, over its signal range and after either earlier level. On the first cut it gave, at ss_cold,
+7.4 mV on the int1 input (4/8 um), 47 mV on the self-test short (2/4 um), 41 mV on int2's y1
+switch (2/4 um) and 44 mV on C2b's return to vcm (1/2 um). At tt all four were under 0.07 mV.
+
+The first version of the bench read 15 mV at tt on every switch. It sampled at the 50 % point of
+p1e, when the top-plate switch's gate edge had already kicked the top plate, and through Cs1 the
+bottom plate. It now samples 0.5 ns before p1e reaches 90 % or p1eb 10 %.
+
+- With the int1 input at 16/32 um, the self-test at 8/16 um, int2's y1 switch at 8/16 um and
+  C2b's at 8/16 um, ss_cold gave 0.023, 0.25, 0.79 and 0.091 mV.
+- The self-test short and int2's y1 switch went to 16/32 um as well: 0.035, 0.013, 0.046 and
+  0.065 mV at ss_cold, and no more than that at the other corners.
+
+A bootstrapped gate was not needed. Every switch in the list is bottom-plate, so its larger charge
+injection does not reach the integrated charge.
 
 ## Runs asked for by the design review
 
@@ -137,3 +171,56 @@ not settled: OTA1's last step was 0.95. Starting at a quarter of the budget, the
 holds tau up, so the steps shrink slowly. It now runs forty rounds and fails unless both last
 steps are within 1 %. The chosen values in the capacitor table did not change; only its
 continuous answer moved, to tails of 24.0 and 17.7 uA.
+
+## The drawn first integrator
+
+`layout/caudsm_int1.tcl` draws the cell in three parts side by side (the OTA, the capacitor array
+and the switches, each a proc in its own file) and joins them with straight metal3 tracks above
+the parts, one for each net, each pin dropping onto its track with a metal2 stub. Every Cint1,
+Cs1 and CMFB unit is one cap_mim_m3_1 of 5 x 5 um in a single 8 x 6 array with a ring of grounded
+dummies. Cint1 and Cs1 are common-centroid across the two halves, and the halves mirror each other.
+The input pair is A B B A with a grounded dummy finger at each end.
+
+The first join settled to 1.6 % at ss_cold and 2.4 % at ss_hot (settle bench, extracted,
+signoff/caudsm_int1.toml), against 0.05 % on the schematic. OTA1's unity-gain frequency at ss_hot
+had fallen from 98 to 34 MHz (ota1_ph2 bench, extracted). The extraction showed the cause: the
+two halves were coupled by 25.6 fF between vgp and vgn and 44.3 fF between y1p and y1n, which
+count twice in the differential loop, and vgp carried 34 fF to ground against the 8 fF that the
+wrapper had estimated.
+
+- Grounded shield tracks between the halves of every pair in the joining channel, and empty
+  tracks beside the summing nodes, removed the channel's share (tpp to vgn went from 12.2 to
+  0.1 fF, vgp to ground from 34 to 43 fF with the shields, then back to 28 fF once the array
+  was rewired).
+- The capacitor array was rewired: each 2 x 2 block of Cint1 units strapped on metal4 with one
+  metal3 sheet under it, one short metal4 line from each pin, and every crossing of the centre
+  line in a corridor with a grounded shield between the halves. Every coupling between the
+  halves is now under 0.6 fF in the array and under 1.3 fF in the whole cell.
+- With the parasitics down, the settle bench gave 0.0075 % at tt, 0.39 % at ss_hot and 0.73 %
+  at ss_cold. The extracted parasitics went into the optimiser's inputs (`wire_vg1`, `wire_tp1`,
+  `wire_o1`, `wire_y1` in data/capopt_inputs.txt), and it asked for a 50 uA tail for OTA1
+  (20 fingers) in place of 30 uA. Every OTA1 device was scaled with it: 0.0035 % at ss_hot, but
+  still 0.28 % at ss_cold.
+- The slow part at ss_cold was the CMFB capacitors' path to the output. In phase 2 each one is
+  switched onto y1 through a 4/8 um gate, and y1 sits near 0.9 V in the settle step, inside the
+  dead zone. Those four gates went to 12/24 um: 0.109 % at ss_cold (extracted).
+
+The extracted netlist carries the MIM bottom plates (y1p has 47 fF to ground, cs1bp 37 fF), so
+the wrapper `spice/caudsm_int1_wl.spice` no longer adds estimates.
+
+## OTA2 against the capacitor table
+
+After the swing change and the new characterisation, the optimiser's continuous answer for OTA2
+is a 20.9 uA tail and a 42 fF load, just over the 8-finger step, so the table rounds it to
+12 fingers and 94 fF. The schematic keeps 8 fingers (20 uA) and 32 fF, about 4 % under the
+continuous answer on OTA2's time constant at ss_hot. Every OTA2 row is met with margin, and
+OTA2's settling is not a row of its own, so the table's rounding was not followed.
+
+## Offset bench
+
+The offset bench (benches/offset.sp) reads int1's drift with the input shorted to vcm and the
+DAC alternating, over 16 cycles, and refers it to the input through Cs1/Cint1. D runs 1, 0, 0, 1
+rather than 1, 0, 1, 0: the plain alternation keeps y1 on one side of zero, where OTA1's finite
+gain alone drifts it by 0.07 mV input-referred at tt. A +5 mV input read +4.98 mV (tt, no
+mismatch, schematic). The comparator's offset comes from a ramp of 1.7 mV a cycle, and enters the
+total divided by the loop's DC gain, so it adds at most 8e-6 of itself.
