@@ -82,7 +82,7 @@ foreach {net x width} $pins {
     dict lappend ends $net $x
 }
 
-# Draw the tracks and label the ports on them
+# Draw each track from its first pin to its last and label the port on it
 set right [tcl::mathfunc::max {*}[dict get $ends vssa] {*}[lmap {net x width} $pins {set x}]]
 set index 0
 set shieldYs {}
@@ -99,9 +99,10 @@ foreach net $tracks {
     if {![dict exists $ends $net]} { error "caudsm_int1: no pin on net $net" }
     set half [expr {$net in {vdda vssa} ? $supplyWidth / 2.0 : $trackWidth / 2.0}]
     set xs [lsort -real [dict get $ends $net]]
-    int1_rect metal3 $left [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
-    box values [format %.3fum $left] [format %.3fum [expr {$y - $half}]] \
-        [format %.3fum [expr {$left + 0.6}]] [format %.3fum [expr {$y + $half}]]
+    set from [expr {$net eq "vssa" ? $left : [lindex $xs 0] - 0.3}]
+    int1_rect metal3 $from [expr {$y - $half}] [expr {[lindex $xs end] + 0.3}] [expr {$y + $half}]
+    box values [format %.3fum $from] [format %.3fum [expr {$y - $half}]] \
+        [format %.3fum [expr {$from + 0.6}]] [format %.3fum [expr {$y + $half}]]
     label $net c metal3
     port make
 }

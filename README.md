@@ -33,40 +33,26 @@ University, 1998, section 3.3.1), under a crossover bound that keeps each loop's
 
 ## Results
 
-All figures below are from the schematic (transistor-level leaf cells with junction areas, plus the
-estimated wire and MIM bottom-plate loads of the levels above). They were made by the sign-off run
-inside `make test` (`signoff run signoff/caudsm.toml`) in a clean clone of commit d7d7bc6, and
-again, with the same values, in clean clones of commits 20c26cd and d188e28. No block is drawn yet, so int1_settle is judged on
-the schematic here.
+The first integrator is drawn (`layout/`) and signed off from its extracted netlist: every row
+below that involves int1 simulates Magic's capacitance-only extraction of the layout, and the other
+five cells are schematics with junction areas and the estimated wires of the top cell. RESULTS_RUN
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| power | at most 9 mW | 0.34 |  |  |  |
-| int1_settle | at most 0.2 % | 0.006 | 0.010 | 0.050 | 0.005 |
-| ota1_ph1_gain | at least 60 dB | 65.2 | 64.2 | 64.7 | 63.8 |
-| ota1_ph1_pm | at least 60 deg | 77.5 | 84.3 | 84.9 | 73.8 |
-| ota1_ph1_cm_pm | at least 60 deg | 85.2 | 82.2 | 71.4 | 86.9 |
-| ota1_ph2_gain | at least 60 dB | 65.2 | 63.9 | 64.7 | 63.8 |
-| ota1_ph2_pm | at least 60 deg | 79.5 | 84.6 | 85.5 | 76.4 |
-| ota1_ph2_cm_pm | at least 60 deg | 83.3 | 77.9 | 66.7 | 85.7 |
-| ota2_ph1_gain | at least 60 dB | 65.1 | 64.0 | 64.5 | 63.7 |
-| ota2_ph1_pm | at least 60 deg | 74.8 | 77.3 | 75.9 | 73.5 |
-| ota2_ph1_cm_pm | at least 60 deg | 80.5 | 74.2 | 61.2 | 83.2 |
-| ota2_ph2_gain | at least 60 dB | 65.1 | 63.7 | 64.5 | 63.7 |
-| ota2_ph2_pm | at least 60 deg | 85.9 | 90.0 | 91.5 | 83.7 |
-| ota2_ph2_cm_pm | at least 60 deg | 83.3 | 80.2 | 67.9 | 84.3 |
-| int1_startup | at most 20 mV | 4.5 | 3.4 | 4.4 | 12.5 |
-| int2_startup | at most 20 mV | 3.8 | 3.9 | 4.9 | 10.8 |
-| density_tt | 0.72 to 0.78 | 0.750 |  |  |  |
-| density | 0.72 to 0.78 | 0.750 | 0.750 | 0.750 | 0.750 |
+RESULTS_TABLE
 
-Figures not yet measured (the model, the self-test controller and its flow, the extracted core)
-are listed in `signoff/pending` with their reasons, and CI prints that list.
+Figures not yet measured (the model, the self-test controller and its flow) are listed in
+`signoff/pending` with their reasons, and CI prints that list.
+
+![caudsm_int1 layout](doc/caudsm_int1_layout.png)
+
+The layout above (246 x 134 um) is rendered from the built GDS by `make layout-png`: the OTA on the
+left, the capacitor array in the middle, the switches on the right, and the joining tracks above
+them. `signoff run signoff/caudsm_int1.toml` checks it with the kit's DRC decks, matches it against
+the schematic with netgen, and settles it on its extraction.
 
 ## Set-up and use
 
 caudsm needs `signoff`, the sign-off command installed on this kind of machine, together with
-ngspice, xschem, tclsh with tcllib, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line
+ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
 list.
 
@@ -79,20 +65,23 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 
     bash scripts/setup.sh && make test
 
-`make test` netlists the schematics, runs the script tests, then `signoff run` on every
-configuration in `signoff/`, and ends with a line `N passed, N failed`. It took 25 minutes on 2
-cores and 9.4 minutes on 8 (43 to 47 CPU-minutes), most of it in the four 160-cycle density runs.
+`make test` netlists the schematics, draws the first integrator, runs the script tests, then
+`signoff run` on every configuration in `signoff/`, and ends with a line `N passed, N failed`.
+CI_TIME
 
 Other targets:
 
 | target | does |
 |---|---|
 | `make netlist` | netlists `xschem/*.sch` into `build/xschem` |
+| `make layout` | draws caudsm_int1 with Magic into `build/layout/caudsm_int1.gds` |
+| `make layout-png` | renders the layout picture above from the built GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make caps` | rewrites the capacitor table from `data/capopt_inputs.txt` and `data/ota_char.txt` |
 | `make ota-char` | re-measures the OTAs at ss_hot and ff_cold for the optimiser |
-| `make review-startup` | start-up with the clock starting 0.5 us after en |
+| `make review-startup` | start-up with the clock starting 0.5 us after en, every corner |
 | `make review-timing` | non-overlap, early-phase lead and clock-to-dout at ff_cold and ss_cold |
-| `make review-swing` | OTA1 output swing at ss_hot and ss_cold |
+| `make review-swing` | OTA1 output swing at every corner |
+| `make review-crossed` | each block's shortest bench at the eight crossed corners (about an hour of CPU) |
 | `signoff sim benches/review.toml clkgen_timing` | the clock generator alone, every timing figure |
 | `signoff sim benches/review.toml cmp_timing` | the comparator alone: decision time, kickback, offset staircase |
 
@@ -103,7 +92,7 @@ Other targets:
 | vinp, vinn | in | 0.9 +- 0.45 V | driven through 500 ohm a side in the benches |
 | vrefp, vrefn | in | 1.35 V, 0.45 V | 20 ohm and 1 nF off chip |
 | vcm | in | 0.90 V | input common mode, self-test short, C2b reference |
-| vcmi | in | 0.70 V | OTA input and output common mode, top plates (see the design notes) |
+| vcmi | in | 0.70 V (0.65 to 0.75 V) | OTA input and output common mode, top plates (see the design notes) |
 | ibias | in | 20 uA | sunk by an NMOS diode |
 | clk | in | 16 MHz, 50 % | phase 1 while high |
 | en | in | logic | low: bias off; after it rises, 12 cycles of common-mode reset |
@@ -116,10 +105,11 @@ Other targets:
 | folder | holds |
 |---|---|
 | `xschem/` | the six leaf schematics, with the reason for each size beside the device |
-| `spice/` | the top cell and the integrators' wire-load wrappers |
-| `benches/` | ngspice decks, one for each bench named by the locked rows, and the review's benches |
-| `scripts/` | the capacitor optimiser, the characterisation collector and the tool set-up |
+| `layout/` | the Magic Tcl that draws caudsm_int1: the joining script and its three parts |
+| `spice/` | the top cell and the integrators' wrappers (int2's carries its estimated wires) |
+| `benches/` | ngspice decks for the locked and own rows, the review's benches and the crossed corners |
+| `scripts/` | the capacitor optimiser, the characterisation collector, the layout renderer and the tool set-up |
 | `data/` | the optimiser's inputs and the OTA characterisation (generated, see its header) |
 | `doc/` | the capacitor table (generated), the design review and the design notes |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the script tests and the runner that CI calls |

@@ -224,3 +224,20 @@ rather than 1, 0, 1, 0: the plain alternation keeps y1 on one side of zero, wher
 gain alone drifts it by 0.07 mV input-referred at tt. A +5 mV input read +4.98 mV (tt, no
 mismatch, schematic). The comparator's offset comes from a ramp of 1.7 mV a cycle, and enters the
 total divided by the loop's DC gain, so it adds at most 8e-6 of itself.
+
+## vcmi range
+
+vcmi has been a pin of its own since the first cut. The settle and startup benches were run once
+at 0.65 and 0.75 V, at tt and ss_cold, with int1 extracted (`signoff sim signoff/caudsm_int1.toml
+settle --at vcmi_level=...` and the same for startup with signoff/caudsm.toml).
+
+| vcmi | corner | int1 settling error | int1 CM error | int2 CM error |
+|---|---|---|---|---|
+| 0.65 V | tt | 0.0065 % | 11.1 mV | 3.8 mV |
+| 0.75 V | tt | 0.0097 % | 15.0 mV | 3.6 mV |
+| 0.65 V | ss_cold | 0.038 % | 6.8 mV | 4.9 mV |
+| 0.75 V | ss_cold | 0.095 % | 15.5 mV | 3.7 mV |
+
+Every figure holds its row's limit (0.2 % and 20 mV), so the README gives 0.65 to 0.75 V. Above
+0.75 V the int1 common-mode error grows toward its limit, and the top-plate switches move toward
+the dead zone.
