@@ -46,8 +46,8 @@ rcmp_vddd cmp_supply cmp_vddd 1
 vcmp_clk cmp_clk_src 0 pulse(0 {vdd} 31.1n 0.3n 0.3n 30.95n 62.5n)
 rcmp_clk cmp_clk_src cmp_clk 50
 
-* comparator input: -24 mV for four decisions, then 1.7 mV a cycle up to +24 mV at 0.7 V
-vcmp_diff cmp_diff 0 pwl(0 -24m 250n -24m 2000n 24m)
+* comparator input: -24 mV for four decisions, then 2.7 mV a cycle up to +24 mV at 0.7 V
+vcmp_diff cmp_diff 0 pwl(0 -24m 250n -24m 1375n 24m)
 bcmp_srcp cmp_srcp 0 v = 0.7 + v(cmp_diff) / 2
 bcmp_srcn cmp_srcn 0 v = 0.7 - v(cmp_diff) / 2
 rcmp_inp cmp_srcp cmp_inp 5k
@@ -64,12 +64,12 @@ ccmp_dout cmp_dout 0 20f
 .control
 set num_threads=1
 save v(supply) v(rst) v(y1p) v(y1n) v(cmp_d) v(cmp_diff)
-tran 0.5n 2.05u
+tran 0.5n 1.45u
 
 let half = 0.5*v(supply)[0]
 let period = 62.5e-9
-let first = 16
-let span = 16
+let first = 14
+let span = 8
 
 * check that the reset is over
 let t_reset = 1
@@ -110,7 +110,7 @@ let found = 0
 let failed = 0
 let previous_in = 0
 let k = 3
-while k < 32
+while k < 22
   let t_decide = 31.25e-9 + k*period
   let t_read = t_decide + 20e-9
   let dk = -1

@@ -110,14 +110,14 @@ high side and the NMOS cascode above a sink with 0.06 V of margin on the low sid
   gave 0.369 V, but the sinks lost their margin and the gain at the swing bench's peak fell to
   61.2 dB.
 - A weaker vbnc diode (0.7 um) gave back the gain (65.7 dB) and took the swing to 0.346 V.
-- The final sizes keep the PMOS cascodes at 6 fingers, because the doubled ones lowered the
+- The final sizes keep the PMOS cascodes at full density, because the doubled ones lowered the
   folding pole from 351 to 300 MHz at ss_hot (benches/ota_char.sp), and raise vbpc instead with a
   stronger diode (1 um), which lifts the folding nodes by about 50 mV. The vbnc diode is 0.85 um.
-  OTA2's cascodes and sinks follow the same density, because both OTAs share vbnc and vbcm.
+  OTA2's NMOS cascodes and sinks run at the same half density, because both OTAs share vbnc and
+  vbcm.
 
-The swing is now 0.378 V a side at ss_hot and 0.457 V at ss_cold, and it is an own row of the
-sign-off at every corner (swing bench, schematic). OTA gain stays 61.9 dB or more and phase
-margin 71 degrees or more at every corner.
+The swing was then 0.378 V a side at ss_hot and 0.457 V at ss_cold (swing bench, schematic), and
+it is an own row of the sign-off at every corner. SWING_FINAL
 
 ## Sampling switches in the dead zone at ss_cold
 
@@ -204,6 +204,10 @@ wrapper had estimated.
 - The slow part at ss_cold was the CMFB capacitors' path to the output. In phase 2 each one is
   switched onto y1 through a 4/8 um gate, and y1 sits near 0.9 V in the settle step, inside the
   dead zone. Those four gates went to 12/24 um: 0.109 % at ss_cold (extracted).
+- The joining tracks ran from the cell's left edge, where the ports were labelled, to their last
+  pin. Each now runs from its net's first pin to its last, with the port label on it, which took
+  tpp's ground capacitance from 24 to 16 fF: 0.072 % at ss_cold, 0.0088 % at ss_hot, 0.0014 % at
+  tt and 0.0008 % at ff_cold (settle bench, extracted, `signoff sim` at commit 3bc8615).
 
 The extracted netlist carries the MIM bottom plates (y1p has 47 fF to ground, cs1bp 37 fF), so
 the wrapper `spice/caudsm_int1_wl.spice` no longer adds estimates.
@@ -241,3 +245,40 @@ settle --at vcmi_level=...` and the same for startup with signoff/caudsm.toml).
 Every figure holds its row's limit (0.2 % and 20 mV), so the README gives 0.65 to 0.75 V. Above
 0.75 V the int1 common-mode error grows toward its limit, and the top-plate switches move toward
 the dead zone.
+
+## Crossed corners
+
+Each block's shortest bench was run once, outside CI, at the eight corners where the
+specification's ranges cross (`make review-crossed`, benches/crossed.toml). The sf and fs corners
+take the kit's typical resistors and capacitors. int1's benches ran on its extraction at commit
+3bc8615. The clock generator, comparator and OTA2 benches ran earlier in this change on the same
+clkgen, cmp, int2 and bias cells as now, with int1's schematic at 12 OTA fingers. OTA2's figures
+moved by under 0.5 degrees when they were run again with the 20-finger OTA1.
+
+| corner | settle (%) | OTA1 gain (dB), PM, CM PM (deg) | swing (V) | sampling input, self-test, y1, C2b (mV) | start-up int1, int2 (mV) |
+|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C, RC high | 0.0053 | 63.3, 75.3, 91.0 | 0.457 | 0.009, 0.007, 0.081, 0.037 | 12.8, 3.9 |
+| ff, 1.62 V, 125 C, RC low | 0.0096 | 62.5, 76.8, 92.9 | 0.385 | 0.005, 0.003, 0.012, 0.012 | 13.8, 5.2 |
+| sf, 1.62 V, -40 C | 0.0081 | 65.1, 72.7, 92.7 | 0.463 | 0.010, 0.003, 0.039, 0.070 | 11.1, 8.9 |
+| sf, 1.62 V, 125 C | 0.0077 | 63.6, 75.7, 91.3 | 0.384 | 0.004, 0.002, 0.020, 0.034 | 10.6, 9.0 |
+| fs, 1.62 V, -40 C | 0.021 | 60.1, 78.1, 81.7 | 0.458 | 0.012, 0.001, 0.061, 0.046 | 17.1, 7.5 |
+| fs, 1.62 V, 125 C | 0.0048 | 60.4, 79.4, 91.0 | 0.381 | 0.019, 0.004, 0.023, 0.021 | 17.5, 7.3 |
+| ss, 1.62 V, 125 C, RC low | 0.0030 | 61.7, 77.7, 91.7 | 0.379 | 0.010, 0.003, 0.011, 0.018 | 14.4, 4.3 |
+| ff, 1.98 V, -40 C, RC high | 0.0044 | 65.0, 74.1, 93.4 | 0.462 | 0.020, 0.002, 0.094, 0.072 | 15.4, 7.7 |
+
+| corner | non-overlap (ns) | early lead (ns) | reset cycles | decision (ns) | clock to dout (ns) | OTA2 gain, PM, CM PM |
+|---|---|---|---|---|---|---|
+| ss, 1.98 V, -40 C, RC high | 1.14 | 0.42 | 12 | 0.76 | 1.42 | 64.0, 74.4, 78.6 |
+| ff, 1.62 V, 125 C, RC low | 1.42 | 0.50 | 12 | 0.74 | 0.96 | 61.8, 75.5, 82.0 |
+| sf, 1.62 V, -40 C | 1.82 | 0.61 | 12 | 1.02 | 1.30 | 62.5, 72.7, 80.0 |
+| sf, 1.62 V, 125 C | 1.67 | 0.57 | 12 | 0.85 | 1.09 | 61.6, 75.4, 80.1 |
+| fs, 1.62 V, -40 C | 1.52 | 0.55 | 12 | 0.93 | 1.58 | 62.4, 75.0, 66.3 |
+| fs, 1.62 V, 125 C | 1.57 | 0.57 | 12 | 0.89 | 1.26 | 62.2, 77.1, 78.0 |
+| ss, 1.62 V, 125 C, RC low | 1.85 | 0.64 | 12 | 1.02 | 1.42 | 62.2, 75.4, 78.9 |
+| ff, 1.98 V, -40 C, RC high | 0.90 | 0.34 | 12 | 0.55 | 0.87 | 64.1, 74.4, 81.1 |
+
+No block stopped working and no figure missed its limit. The thinnest margins are OTA1's gain at
+fs and -40 C (60.1 dB on the extraction, against 60 dB), OTA2's common-mode phase margin at the
+same corner (66.3 degrees) and int1's start-up common mode at fs (17.5 mV, against 20 mV). The
+fast NMOS and slow PMOS of fs leave the NMOS cascodes with the least gain, so the next change to
+OTA1's NMOS side must be checked there.
