@@ -3,7 +3,7 @@
 proc int1_switches {} {
     # Set device sizes (total width in um, finger count)
     set size {
-        XSINPN {16 2}    XSINPP {32 4}    XSINNN {16 2}    XSINNP {32 4}
+        XSINPN {32 4}    XSINPP {64 8}    XSINNN {32 4}    XSINNP {64 8}
         XSSTPN {16 2}    XSSTPP {32 4}    XSSTNN {16 2}    XSSTNP {32 4}
         XSTCPN {2 1}     XSTCPP {1 1}     XSTCNN {2 1}     XSTCNP {1 1}
         XSTVPN {2 1}     XSTVPP {2 1}     XSTVNN {2 1}     XSTVNP {2 1}

@@ -130,23 +130,23 @@ C {lab_pin.sym} 900 -1010 0 0 {name=l51 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 900 -950 0 0 {name=l52 sig_type=std_logic lab=y1n}
 T {Cint1, twin} 930 -1000 0 0 0.2 0.2 {}
 T {Sampling and top-plate switches} 1200 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1100 0 0 {name=SINPN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1100 0 0 {name=SINPN L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -1130 0 0 {name=l53 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1220 -1070 0 0 {name=l54 sig_type=std_logic lab=cs1bp}
 C {lab_pin.sym} 1180 -1100 0 0 {name=l55 sig_type=std_logic lab=p1v}
 C {lab_pin.sym} 1220 -1100 0 0 {name=l56 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -1100 0 0 {name=SINPP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -1100 0 0 {name=SINPP L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -1130 0 0 {name=l57 sig_type=std_logic lab=cs1bp}
 C {lab_pin.sym} 1350 -1070 0 0 {name=l58 sig_type=std_logic lab=vinp}
 C {lab_pin.sym} 1310 -1100 0 0 {name=l59 sig_type=std_logic lab=p1vb}
 C {lab_pin.sym} 1350 -1100 0 0 {name=l60 sig_type=std_logic lab=vdda}
-T {input, 0.45 to 1.35 V, wide for the 0.9 to 1.1 V dead zone at ss_cold} 1400 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1000 0 0 {name=SINNN L=0.15 W=16 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input, 0.45 to 1.35 V, wide for the 0.9 to 1.1 V dead zone at ss_cold with the drawn wiring} 1400 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 -1000 0 0 {name=SINNN L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1220 -1030 0 0 {name=l61 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1220 -970 0 0 {name=l62 sig_type=std_logic lab=cs1bn}
 C {lab_pin.sym} 1180 -1000 0 0 {name=l63 sig_type=std_logic lab=p1v}
 C {lab_pin.sym} 1220 -1000 0 0 {name=l64 sig_type=std_logic lab=vssa}
-C {sky130_fd_pr/pfet_01v8.sym} 1330 -1000 0 0 {name=SINNP L=0.15 W=32 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1330 -1000 0 0 {name=SINNP L=0.15 W=64 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1350 -1030 0 0 {name=l65 sig_type=std_logic lab=cs1bn}
 C {lab_pin.sym} 1350 -970 0 0 {name=l66 sig_type=std_logic lab=vinn}
 C {lab_pin.sym} 1310 -1000 0 0 {name=l67 sig_type=std_logic lab=p1vb}

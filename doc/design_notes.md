@@ -139,6 +139,12 @@ bottom plate. It now samples 0.5 ns before p1e reaches 90 % or p1eb 10 %.
 A bootstrapped gate was not needed. Every switch in the list is bottom-plate, so its larger charge
 injection does not reach the integrated charge.
 
+On the extracted core the int1 input switch missed again: 0.48 mV at ss_cold, for an input of
+0.95 V (the first clean-clone CI run of this change, commit 203cdc4). The drawn switch has each
+finger on its own diffusion, and cs1bp carries 93 fF of wiring and junctions. At 24/48 um it read
+0.089 mV, and at 32/64 um 0.026 mV, with the self-test short at 0.052 mV (sampling bench, ss_cold,
+extracted). The switch is now 32/64 um.
+
 ## Runs asked for by the design review
 
 These were run on the schematic with `make review-timing`, `make review-swing` and
