@@ -95,10 +95,10 @@ in the README's results table or in the design notes.
        41 mV and C2b's return to vcm 44 mV. The +0.45 V density input avoids the zone, but a
        -6 dBFS tone crosses it every cycle.
      - Degrades SNDR and the self-test offset
-     - The four switches were widened (16/32 um, C2b's 8/16 um). They are bottom-plate switches,
-       so their larger charge does not reach the integrated charge.
-     - The sampling bench (own rows sampling_*) at every corner: 0.035 mV or less on int1's
-       switches, 0.13 mV or less on int2's.
+     - The four switches were widened (int1's input 32/64 um for its drawn wiring, the self-test
+       short and int2's y1 switch 16/32 um, C2b's 8/16 um). They are bottom-plate switches, so
+       their larger charge does not reach the integrated charge.
+     - The sampling bench (own rows sampling_*) at every corner, int1 extracted.
    * - 11
      - OTA1 reached 0.32 V a side at ss_hot before its gain fell 6 dB, against the 0.35 V that
        the loop's y1 needs at -3 dBFS.

@@ -257,7 +257,7 @@ the dead zone.
 Each block's shortest bench was run once, outside CI, at the eight corners where the
 specification's ranges cross (`make review-crossed`, benches/crossed.toml). The sf and fs corners
 take the kit's typical resistors and capacitors. int1's benches ran on its extraction at commit
-3bc8615. The clock generator, comparator and OTA2 benches ran earlier in this change on the same
+3bc8615, before the int1 input switch went from 16/32 to 32/64 um. The clock generator, comparator and OTA2 benches ran earlier in this change on the same
 clkgen, cmp, int2 and bias cells as now, with int1's schematic at 12 OTA fingers. OTA2's figures
 moved by under 0.5 degrees when they were run again with the 20-finger OTA1.
 
