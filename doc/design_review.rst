@@ -110,7 +110,7 @@ in the README's results table or in the design notes.
      - With the clock starting 0.5 us after en, int1's common mode was 23 mV off at ff_cold in
        the first cycles after the reset.
      - Degrades margin (a late clock at power-up)
-     - No change aimed at it. After the OTA and switch changes it reads 18.1 mV at ff_cold.
+     - No change aimed at it. After the OTA and switch changes it reads 18.6 mV at ff_cold.
      - The startup_late_clock bench (own rows for both integrators) at every corner.
    * - 13
      - vcmi had become a pin of its own with no stated range.

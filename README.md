@@ -35,26 +35,64 @@ University, 1998, section 3.3.1), under a crossover bound that keeps each loop's
 
 The first integrator is drawn (`layout/`) and signed off from its extracted netlist: every row
 below that involves int1 simulates Magic's capacitance-only extraction of the layout, and the other
-five cells are schematics with junction areas and the estimated wires of the top cell. RESULTS_RUN
+five cells are schematics with junction areas and the estimated wires of the top cell. signoff
+labels such a row "met on the schematic", because not every cell of its bench is drawn. The
+figures were made by the sign-off runs inside `make test` in a clean clone of commit ea41edf
+(`.ci/run`, 23 passed, 0 failed). Every figure but the offset row's was the same in the
+clean-clone run of commit ce3671a, which ran the offset samples at tt alone. The rows from
+ota1_swing_high on are the project's own (see the design review), and the offset row gives the
+range over its eight mismatch samples.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| power | at most 9 mW | 0.445 |  |  |  |
+| int1_settle | at most 0.2 % | 0.0034 | 0.012 | 0.076 | 0.00088 |
+| int1_settle_stretch (stretch) | at most 0.05 % | 0.0034 | 0.012 | 0.076 | 0.00088 |
+| ota1_ph1_gain | at least 60 dB | 64.0 | 61.7 | 61.9 | 65.0 |
+| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.2 |
+| ota1_ph1_cm_pm | at least 60 deg | 92.8 | 88.9 | 83.8 | 95.5 |
+| ota1_ph2_gain | at least 60 dB | 64.0 | 61.4 | 61.9 | 65.0 |
+| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.5 | 75.7 |
+| ota1_ph2_cm_pm | at least 60 deg | 92.2 | 87.9 | 82.4 | 94.9 |
+| ota2_ph1_gain | at least 60 dB | 64.0 | 62.2 | 62.6 | 64.1 |
+| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.8 |
+| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 83.0 |
+| ota2_ph2_gain | at least 60 dB | 64.0 | 61.9 | 62.6 | 64.1 |
+| ota2_ph2_pm | at least 60 deg | 85.6 | 89.7 | 90.7 | 83.3 |
+| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.2 | 84.2 |
+| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 |
+| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 |
+| density_tt | 0.72 to 0.78 | 0.750 |  |  |  |
+| density | 0.72 to 0.78 | 0.750 | 0.758 | 0.758 | 0.750 |
+| ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 |
+| ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 |
+| sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.026 | 0.012 |
+| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 |
+| sampling_int2_y1 | at most 0.5 mV | 0.028 | 0.014 | 0.045 | 0.101 |
+| sampling_c2b | at most 0.5 mV | 0.032 | 0.015 | 0.027 | 0.055 |
+| startup_late_clock | at most 20 mV | 15.0 | 12.2 | 12.9 | 18.6 |
+| startup_late_clock_int2 | at most 20 mV | 3.42 | 4.78 | 4.96 | 13.9 |
+| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.84 to 3.09 | -8.94 to 3.27 | -9.84 to 2.43 |
 
 Figures not yet measured (the model, the self-test controller and its flow) are listed in
 `signoff/pending` with their reasons, and CI prints that list.
 
 ![caudsm_int1 layout](doc/caudsm_int1_layout.png)
 
-The layout above (246 x 134 um) is rendered from the built GDS by `make layout-png`: the OTA on the
+The layout above (276 x 134 um) is rendered from the built GDS by `make layout-png`: the OTA on the
 left, the capacitor array in the middle, the switches on the right, and the joining tracks above
 them. `signoff run signoff/caudsm_int1.toml` checks it with the kit's DRC decks, matches it against
-the schematic with netgen, and settles it on its extraction.
+the schematic with netgen, and settles it on its extraction. That run ends `SIGNOFF OPEN`: its
+settle row stays on the pending list, because signoff judges a row of kind analog as met only when
+every cell of its bench is drawn, and the clock generator, bias, DAC and int2 are schematics. The
+same locked row is met in `signoff/caudsm.toml`, with int1 extracted.
 
 ## Set-up and use
 
 caudsm needs `signoff`, the sign-off command installed on this kind of machine, together with
-ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and the SKY130 kit under `$PDK_ROOT`. Only a run whose last line
-is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending
-list.
+ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and the SKY130 kit under `$PDK_ROOT`.
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is on the pending list.
 
 On a fresh machine, this runs the whole modulator at tt and prints its ones density for a +0.45 V
 differential input:
@@ -67,7 +105,9 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 
 `make test` netlists the schematics, draws the first integrator, runs the script tests, then
 `signoff run` on every configuration in `signoff/`, and ends with a line `N passed, N failed`.
-CI_TIME
+In a clean clone on 8 cores it took 20.8 minutes (137 CPU-minutes) at commit ce3671a and 24.2
+minutes (165 CPU-minutes) at commit ea41edf, whose offset row adds 24 mismatch runs. Most of the time goes to the four
+160-cycle density runs and the 32 offset runs, all with int1 extracted.
 
 Other targets:
 

@@ -98,6 +98,12 @@ as a failure. The runner now matches the verdict's first two words. On commit 20
 `.ci/run` in a clean clone ended `22 passed, 0 failed` after 9.4 minutes, with SIGNOFF OPEN; on
 commit d188e28 the same, after 13.5 minutes, with the same figures.
 
+With int1 extracted, the 160-cycle density run takes 6.5 minutes at tt (against 5 on the
+schematic), and an extracted settle run about 4.5 minutes. `.ci/run` in a clean clone of commit
+ce3671a ended `23 passed, 0 failed` after 20.8 minutes on 8 cores (137 CPU-minutes). Commit ea41edf
+runs the offset row's eight samples at every corner, 32 runs in all: 24.2 minutes on 8 cores
+(165 CPU-minutes), `23 passed, 0 failed`. The offset reads -9.84 to 3.27 mV over the 32 samples.
+
 ## Output swing at ss_hot
 
 The OTA1 swing bench reached 0.32 V a side at ss_hot before the gain fell 6 dB, against the
@@ -117,7 +123,9 @@ high side and the NMOS cascode above a sink with 0.06 V of margin on the low sid
   vbcm.
 
 The swing was then 0.378 V a side at ss_hot and 0.457 V at ss_cold (swing bench, schematic), and
-it is an own row of the sign-off at every corner. SWING_FINAL
+it is an own row of the sign-off at every corner. With OTA1 at 20 fingers and its core extracted
+it reads 0.379 V at ss_hot, and OTA gain stays 61.4 dB or more (README results, clean-clone CI of
+commit ce3671a).
 
 ## Sampling switches in the dead zone at ss_cold
 
@@ -234,6 +242,14 @@ rather than 1, 0, 1, 0: the plain alternation keeps y1 on one side of zero, wher
 gain alone drifts it by 0.07 mV input-referred at tt. A +5 mV input read +4.98 mV (tt, no
 mismatch, schematic). The comparator's offset comes from a ramp of 1.7 mV a cycle, and enters the
 total divided by the loop's DC gain, so it adds at most 8e-6 of itself.
+
+With int1 extracted and no mismatch, the bench reads -1.30 mV at tt (commit 3bc8615, the same
+over 8 and 16 cycles), against -0.0006 mV on the schematic. The drawn halves are not equal: the
+joining tracks of the n side run further, because the capacitor array and the switches mirror
+about their own centre lines, and cs1bn has 34 fF to ground against 23 fF for cs1bp. The
+systematic part is small against the 12 mV row, and equalising the track lengths is left for the
+next layout change. Note that the extracted devices are single fingers, each with its own
+mismatch draw, so the samples differ from the schematic's.
 
 ## vcmi range
 
