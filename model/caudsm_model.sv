@@ -16,8 +16,8 @@ module caudsm_model (
   real cs1_cint1   = 0.25;   // Cs1 / Cint1
   real c2a_cint2   = 0.5;    // C2a / Cint2
   real c2b_cint2   = 0.25;   // C2b / Cint2
-  real ci1_cint1   = 0.0;    // OTA1 input capacitance / Cint1
-  real ci2_cint2   = 0.0;    // OTA2 input capacitance / Cint2
+  real beta1       = 0.8;    // OTA1 feedback factor, integrating
+  real beta2       = 0.57;   // OTA2 feedback factor, integrating
   real gain1       = 1e12;   // OTA1 DC gain (V/V)
   real gain2       = 1e12;   // OTA2 DC gain (V/V)
   real tau1_ph2    = 0.0;    // OTA1 closed-loop time constant, integrating (ns)
@@ -57,8 +57,8 @@ module caudsm_model (
     void'($value$plusargs("cs1_cint1=%f", cs1_cint1));
     void'($value$plusargs("c2a_cint2=%f", c2a_cint2));
     void'($value$plusargs("c2b_cint2=%f", c2b_cint2));
-    void'($value$plusargs("ci1_cint1=%f", ci1_cint1));
-    void'($value$plusargs("ci2_cint2=%f", ci2_cint2));
+    void'($value$plusargs("beta1=%f", beta1));
+    void'($value$plusargs("beta2=%f", beta2));
     void'($value$plusargs("gain1=%f", gain1));
     void'($value$plusargs("gain2=%f", gain2));
     void'($value$plusargs("tau1_ph2=%f", tau1_ph2));
@@ -80,13 +80,13 @@ module caudsm_model (
     void'($value$plusargs("seed=%d", seed));
     noise_seed = seed;
 
-    // y[n+1] = (1 + 1/A) / (1 + (1 + a)/A) y[n] + (Cs/Cint) / (1 + (1 + a)/A) x[n],
-    // a being every capacitor at the virtual ground over Cint
-    leak1 = (1.0 + 1.0/gain1) / (1.0 + (1.0 + cs1_cint1 + ci1_cint1)/gain1);
-    leak2 = (1.0 + 1.0/gain2) / (1.0 + (1.0 + c2a_cint2 + c2b_cint2 + ci2_cint2)/gain2);
-    k1  = cs1_cint1 / (1.0 + (1.0 + cs1_cint1 + ci1_cint1)/gain1);
-    k2a = c2a_cint2 / (1.0 + (1.0 + c2a_cint2 + c2b_cint2 + ci2_cint2)/gain2);
-    k2b = c2b_cint2 / (1.0 + (1.0 + c2a_cint2 + c2b_cint2 + ci2_cint2)/gain2);
+    // y[n+1] = (1 + 1/A) / (1 + 1/(beta A)) y[n] + (Cs/Cint) / (1 + 1/(beta A)) x[n],
+    // beta = Cint / (Cint + every capacitor at the virtual ground)
+    leak1 = (1.0 + 1.0/gain1) / (1.0 + 1.0/(beta1*gain1));
+    leak2 = (1.0 + 1.0/gain2) / (1.0 + 1.0/(beta2*gain2));
+    k1  = cs1_cint1 / (1.0 + 1.0/(beta1*gain1));
+    k2a = c2a_cint2 / (1.0 + 1.0/(beta2*gain2));
+    k2b = c2b_cint2 / (1.0 + 1.0/(beta2*gain2));
     clear_state();
     dout = 1'b0;
   end
@@ -132,6 +132,7 @@ module caudsm_model (
 
   // clock rise: the comparator decides, int2 has taken y1, phase 1 samples the input
   always @(posedge clk) begin
+    if (en && reset_left > 0) reset_left = reset_left - 1;
     if (en) begin
       v = (y2_seen - offset_cmp > 0.0) ? 1.0 : -1.0;
       dout <= #(dout_delay) (v > 0.0);
@@ -146,9 +147,7 @@ module caudsm_model (
     if (!en) begin
       clear_state();
       dout <= 1'b0;
-    end else if (reset_left > 0) begin
-      reset_left = reset_left - 1;
-    end else begin
+    end else if (reset_left == 0) begin
       u = shorted ? 0.0 : vin;
       if (tau_in > 0.0) u = u + (dac_last - u) * $exp(-t_sample / tau_in);
 

@@ -42,7 +42,7 @@ module caudsm_selftest (
 
         SETTLE: begin
           cycle <= cycle + 1'b1;
-          if (cycle == SETTLE_CYCLES - 1) begin
+          if (cycle == 11'(SETTLE_CYCLES - 1)) begin
             state <= COUNT;
             cycle <= '0;
           end
@@ -51,7 +51,7 @@ module caudsm_selftest (
         COUNT: begin
           ones  <= ones + dout;
           cycle <= cycle + 1'b1;
-          if (cycle == COUNT_CYCLES - 1) begin
+          if (cycle == 11'(COUNT_CYCLES - 1)) begin
             state     <= SHIFT;
             cycle     <= '0;
             shift_reg <= {1'b1, ones + dout};
@@ -61,7 +61,7 @@ module caudsm_selftest (
         SHIFT: begin
           shift_reg <= {shift_reg[COUNT_BITS-1:0], 1'b0};
           cycle     <= cycle + 1'b1;
-          if (cycle == COUNT_BITS) state <= DONE;
+          if (cycle == 11'(COUNT_BITS)) state <= DONE;
         end
 
         default: state <= IDLE;
