@@ -8,7 +8,7 @@ namespace eval blocks {
 }
 
 # Write a bench deck with the run's header and netlist in front, its includes made absolute
-proc blocks::compose {deck target {replace {}}} {
+proc blocks::compose {deck target {replace {}} {extra {}}} {
     variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
         if {![info exists ::env($name)] || ![file readable $::env($name)]} {
@@ -41,6 +41,12 @@ proc blocks::compose {deck target {replace {}}} {
         set body [string replace $body $at [expr {$at + [string length $old] - 1}] $new]
     }
 
+    # add lines of our own ahead of the deck's end
+    if {$extra ne ""} {
+        if {![regexp -nocase -indices {\n\.end\s*$} $body at]} { error "$deck has no .end line" }
+        set body [string replace $body [lindex $at 0] [lindex $at 0] "\n$extra\n"]
+    }
+
     set channel [open $target w]
     puts $channel [lindex $lines 0]
     puts $channel ".include $::env(SIGNOFF_HEADER)"
@@ -50,11 +56,11 @@ proc blocks::compose {deck target {replace {}}} {
 }
 
 # Run one deck in ngspice and return the figures it echoed, all of them required
-proc blocks::simulate {deck name required {replace {}}} {
+proc blocks::simulate {deck name required {replace {}} {extra {}}} {
     set folder [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [pwd]}]
     set target [file join $folder $name.sp]
     set log [file join $folder $name.log]
-    compose $deck $target $replace
+    compose $deck $target $replace $extra
     puts "simulating $deck"
     flush stdout
     if {[catch {exec ngspice -b $target > $log 2>@1} message]} {
