@@ -63,7 +63,12 @@ proc blocks::simulate {deck name required {replace {}} {extra {}}} {
     compose $deck $target $replace $extra
     puts "simulating $deck"
     flush stdout
-    if {[catch {exec ngspice -b $target > $log 2>@1} message]} {
+    # run in the run folder, where the deck's own output files belong
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $target > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         error "ngspice failed on $deck ($message), see $log"
     }
     set channel [open $log]

@@ -89,7 +89,7 @@ proc spectrum::measure_powers {powers n {bin 127} {fs 16e6} {band 250e3}} {
     set peak [lindex $powers $bin]
     foreach neighbour [list [expr {$bin - 1}] [expr {$bin + 1}]] {
         if {[lindex $powers $neighbour] >= $peak} {
-            error "spectrum: no tone at bin $bin, bin $neighbour is as strong"
+            error "spectrum: no tone at bin $bin, bin $neighbour is at least as strong"
         }
     }
 

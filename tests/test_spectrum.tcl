@@ -88,7 +88,7 @@ test hann-values {periodic Hann: zero at the start, one at the middle, sum n/2} 
 # (side bin 512 on the band edge), one of 0.01 at 514 (side bin 513 just beyond), an out-of-band
 # HD5 0.01 at 635 and a DC offset of 0.1. SNDR = 10 log10(0.5^2/(0.002^2 + 0.001^2 + 0.002^2))
 # = 10 log10(27778) = 44.437 dB. A band ending at bin 511 gives 44.77 dB and one at 513 gives
-# 39.88 dB. Twice the band takes in HD5, half of it leaves HD3 out, a noise sum from bin 0 or 1
+# 39.89 dB. Twice the band takes in HD5, half of it leaves HD3 out, a noise sum from bin 0 or 1
 # takes in the DC, and a factor of 2 in either power moves the answer 3 dB.
 test known-harmonics {harmonics and spurs count as distortion up to bin 512, DC and HD5 stay out} {
     set samples [tones {{127 0.5 0.3} {254 0.002 1.1} {381 0.001 2.0} {511 0.002 0.2} {514 0.01 1.4} {635 0.01 0.4}} 0.1]
@@ -118,8 +118,8 @@ test known-white-noise {sine plus white noise of known power} {
 } 1
 
 # Leakage: the same with sigma 0.001 (66.07 dB) and a second tone of 0.5 at bin 3000.5, out of
-# band and between bins. Unwindowed, its leakage into the band is about -52 dBc and the answer
-# falls near 52 dB. Hann sidelobes there are below -200 dBc.
+# band and between bins. Unwindowed, its leakage pulls the answer down to 56.1 dB, while the Hann
+# sidelobes 2500 bins out are below -200 dBc.
 test window-leakage {an off-bin tone out of band leaks nothing into the band} {
     set result [spectrum::measure [add_noise [tones {{127 0.5 0.0} {3000.5 0.5 0.0}}] 0.001 20262]]
     puts [format "  leakage: %.2f dB" [dict get $result sndr_db]]
