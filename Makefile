@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png density test check caps ota-char review-startup review-timing review-swing review-crossed clean
+.PHONY: all netlist layout layout-png density sndr ctrl flow plots test check caps ota-char review-startup review-timing review-swing review-crossed clean
 
 all: netlist layout
 
@@ -42,6 +42,23 @@ layout-png: layout
 # the whole modulator at tt, printing its ones density
 density: netlist layout
 	signoff sim $(CONFIG) dc_density --corner tt
+
+# the model's SNDR at tt, beside the ideal loop's
+sndr: netlist layout
+	signoff sim $(CONFIG) model_sndr --corner tt
+
+# the self-test controller: reset test, bench and flow
+ctrl:
+	tclsh benches/ctrl_reset.tcl
+	tclsh benches/ctrl_bench.tcl
+
+flow:
+	tclsh flow/ctrl_flow.tcl
+
+# datasheet plots: data at the four corners, then gnuplot
+plots: netlist layout
+	signoff sim benches/plots.toml plot_data --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out $(BUILD)/plots
+	tclsh scripts/plots.tcl $(BUILD)/plots/spec/plot_data doc
 
 # script tests, then every sign-off configuration, with a closing count
 test: netlist layout

@@ -1,53 +1,10 @@
 # Self-test controller reset test in Icarus
 
-package require fileutil
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
+source [file join $root benches icarus.tcl]
 
-set scratch ""
-
-# Report a run that could not be made, remove a temporary work folder and exit non-zero.
-proc stop {message} {
-    puts "ctrl_reset: $message"
-    if {$::scratch ne ""} { file delete -force $::scratch }
-    exit 1
-}
-
-# check the tools: Icarus Verilog 13 or later
-foreach tool {iverilog vvp} {
-    if {[auto_execok $tool] eq ""} { stop "$tool is not on PATH" }
-    catch {exec $tool -V 2>@1} version
-    if {![regexp {Icarus Verilog [a-z ]*version (\d+)\.\d+[^\n]*} $version line major] || $major < 13} {
-        stop "$tool is not Icarus Verilog 13 or later: [lindex [split $version \n] 0]"
-    }
-    puts "$tool: $line"
-}
-
-# check the sources
-set sources {benches/ctrl_reset_tb.sv rtl/caudsm_selftest.sv}
-foreach source $sources {
-    if {![file readable $source]} { stop "no $source" }
-}
-
-# pick the work folder
-if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
-    set work $env(SIGNOFF_DIR)
-} else {
-    set work [file join [fileutil::tempdir] ctrl_reset_[pid]]
-    set scratch $work
-}
-file mkdir $work
-set image [file join $work ctrl_reset.vvp]
-
-# compile
-puts "compiling ctrl_reset_tb into $work"
-if {[catch {exec iverilog -g2012 -s ctrl_reset_tb -o $image {*}$sources 2>@1} message]} {
-    puts $message
-    stop "iverilog failed"
-}
-if {$message ne ""} { puts $message }
-if {![file exists $image]} { stop "iverilog wrote no $image" }
+set image [icarus::compile ctrl_reset ctrl_reset_tb {benches/ctrl_reset_tb.sv rtl/caudsm_selftest.sv}]
 
 # Run and read every line. The total of wrong outputs must match the FAIL lines' own count,
 # and a line of no known form stops the test.
@@ -77,11 +34,11 @@ while {[gets $pipe line] >= 0} {
         lappend strays $line
     }
 }
-if {[catch {close $pipe} message]} { stop "vvp failed: $message" }
-if {$strays ne ""} { stop "vvp printed [llength $strays] unexpected lines, the first: [lindex $strays 0]" }
-if {$totals eq ""} { stop "vvp printed no totals" }
-if {$totals ne [list $checks $wrong]} { stop "vvp gave totals $totals against $checks checks and $wrong wrong outputs in its lines" }
+if {[catch {close $pipe} message]} { icarus::stop "vvp failed: $message" }
+if {$strays ne ""} { icarus::stop "vvp printed [llength $strays] unexpected lines, the first: [lindex $strays 0]" }
+if {$totals eq ""} { icarus::stop "vvp printed no totals" }
+if {$totals ne [list $checks $wrong]} { icarus::stop "vvp gave totals $totals against $checks checks and $wrong wrong outputs in its lines" }
 
-if {$scratch ne ""} { file delete -force $scratch }
+icarus::finish
 puts "failures = $wrong"
 puts "cases = $checks"

@@ -37,26 +37,45 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
     if {![string match *.limits.toml $config]} { lappend configs $config }
 }
 if {$configs eq ""} { incr failed; lappend misses "no sign-off configuration" }
+
+# Run the configurations side by side, so that one's long runs fill the cores the other leaves
+# idle; each line is printed as it comes, behind its configuration's name
+proc take_line {config pipe} {
+    global last running
+    if {[gets $pipe line] >= 0} {
+        puts "\[[file rootname [file tail $config]]\] $line"
+        flush stdout
+        if {[string trim $line] ne ""} { set last($config) [string trim $line] }
+        return
+    }
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        catch {close $pipe}
+        incr running -1
+    }
+}
+set running 0
 foreach config $configs {
     puts "== signoff run $config"
-    set last ""
-    if {[catch {
-        set pipe [open [list | signoff run $config 2>@1]]
-        while {[gets $pipe line] >= 0} {
-            puts $line
-            flush stdout
-            if {[string trim $line] ne ""} { set last [string trim $line] }
-        }
-        catch {close $pipe}
-    } message]} {
-        set last "could not run: $message"
+    set last($config) ""
+    if {[catch {open [list | signoff run $config 2>@1]} pipe]} {
+        set last($config) "could not run: $pipe"
+        continue
     }
-    # the verdict line goes on after its first two words, with the design's name
-    if {[regexp {^SIGNOFF (PASS|OPEN)( |$)} $last]} {
+    fconfigure $pipe -blocking 0 -buffering line
+    fileevent $pipe readable [list take_line $config $pipe]
+    incr running
+}
+while {$running > 0} { vwait running }
+
+# the verdict line goes on after its first two words, with the design's name
+foreach config $configs {
+    puts "== $config: $last($config)"
+    if {[regexp {^SIGNOFF (PASS|OPEN)( |$)} $last($config)]} {
         incr passed
     } else {
         incr failed
-        lappend misses "$config: $last"
+        lappend misses "$config: $last($config)"
     }
 }
 

@@ -90,7 +90,9 @@ same locked row is met in `signoff/caudsm.toml`, with int1 extracted.
 ## Set-up and use
 
 caudsm needs `signoff`, the sign-off command installed on this kind of machine, together with
-ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, and the SKY130 kit under `$PDK_ROOT`.
+ngspice, xschem, Magic, netgen, KLayout, tclsh with tcllib, Icarus Verilog 13, Yosys, the stock
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 kit under `$PDK_ROOT`. `make plots` also
+needs gnuplot (Debian's gnuplot-nox).
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
 that failed is on the pending list.
 
@@ -116,6 +118,10 @@ Other targets:
 | `make netlist` | netlists `xschem/*.sch` into `build/xschem` |
 | `make layout` | draws caudsm_int1 with Magic into `build/layout/caudsm_int1.gds` |
 | `make layout-png` | renders the layout picture above from the built GDS (needs `$PYTHON_EXE` with the klayout module) |
+| `make sndr` | the model's SNDR at tt for the -6 dBFS tone, beside the ideal loop's |
+| `make ctrl` | the self-test controller's reset test and self-checking bench in Icarus |
+| `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, printing slacks and violations |
+| `make plots` | the datasheet's plots, from runs at the four corners (about 25 CPU-minutes) |
 | `make caps` | rewrites the capacitor table from `data/capopt_inputs.txt` and `data/ota_char.txt` |
 | `make ota-char` | re-measures the OTAs at ss_hot and ff_cold for the optimiser |
 | `make review-startup` | start-up with the clock starting 0.5 us after en, every corner |
@@ -148,8 +154,11 @@ Other targets:
 | `layout/` | the Magic Tcl that draws caudsm_int1: the joining script and its three parts |
 | `spice/` | the top cell and the integrators' wrappers (int2's carries its estimated wires) |
 | `benches/` | ngspice decks for the locked and own rows, the review's benches and the crossed corners |
-| `scripts/` | the capacitor optimiser, the characterisation collector, the layout renderer and the tool set-up |
+| `model/` | the real-number model, its testbenches and the model benches that simulate its parameters |
+| `rtl/` | the self-test controller |
+| `flow/` | the controller's OpenROAD flow script, its design configuration and constraints |
+| `scripts/` | the capacitor optimiser, the characterisation collector, the spectrum measurement, the plot and datasheet-table scripts, the layout renderer and the tool set-up |
 | `data/` | the optimiser's inputs and the OTA characterisation (generated, see its header) |
-| `doc/` | the capacitor table (generated), the design review and the design notes |
+| `doc/` | the datasheet, the capacitor table (generated), the design review and the design notes |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the script tests and the runner that CI calls |

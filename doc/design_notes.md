@@ -304,3 +304,81 @@ fs and -40 C (60.1 dB on the extraction, against 60 dB), OTA2's common-mode phas
 same corner (66.3 degrees) and int1's start-up common mode at fs (17.5 mV, against 20 mV). The
 fast NMOS and slow PMOS of fs leave the NMOS cascodes with the least gain, so the next change to
 OTA1's NMOS side must be checked there.
+
+## The model and its parameters
+
+model/caudsm_model.sv is the loop of the architecture, clock by clock, in volts: the comparator
+decides at the clock rise on y2 less its threshold, int2 takes y1 in phase 1, and both integrators
+step at the clock fall. Each integrator has the finite-gain pole and coefficient of a delayed SC
+integrator, (1 + 1/A)/(1 + 1/(beta A)) and (Cs/Cint)/(1 + 1/(beta A)), a slew-then-exponential
+settling residue on its step, and a hard output limit. The input is sampled through the RC of the
+source, switch and Cs1, starting from the DAC level that phase 2 left on Cs1's bottom plate. The
+model benches run their block decks through signoff's header and netlist in each run
+(model/blocks.tcl), so every parameter is of that corner and sample:
+
+| parameter | deck | how |
+|---|---|---|
+| gain1, gain2 | model_blocks.sp | open-loop gain at 100 Hz, from the virtual grounds to the OTA outputs |
+| beta1, beta2 | model_blocks.sp | Middlebrook loop gain at 10 kHz over the open-loop gain |
+| tau1_ph2, tau1_ph1, tau2_ph2 | model_blocks.sp | 1/(2 pi f), f the loop's crossover on that phase |
+| tau_in | model_blocks.sp | source, switch and Cs1 seen from vinp's source at 10 MHz, phase 1 |
+| noise1, noise2 | model_blocks.sp | `.noise` at each OTA output in phase 2 (1 MHz to 10 GHz), times (1 - beta) Cint/Cs, plus 2kT/Cs1 |
+| slew1, slew2 | ota_char.sp | tail current over the load that tau = C/(beta gm) gives |
+| swing1, swing2 | model_range.sp | open-loop output at 6 mV overdrive, the smaller polarity |
+| offset1, offset_cmp | offset.sp | int1 drift with the input shorted, comparator ramp |
+| capacitor ratios | the netlist | MIM area between the nets of Cs1, Cint1, C2a, C2b, Cint2 |
+
+The noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The
+OTA's noise stored on the capacitors at the virtual ground at the end of phase 2 is (1 - beta) of
+its output noise, which referred to the input through Cs/Cint gives 0.61 mV at tt, and kT/C of
+Cs1 on both sides adds 0.29 mV (0.67 mV rms a sample in all). Flicker noise is left out: the
+analysis starts at 1 MHz, because below it the fixture's 1 Gohm operating-point paths dominate.
+
+Two slips were found on the way, both in the first tt run of model_sndr. The feedback factor was
+first read at 100 Hz and came out 0.93, because the 1 Gohm paths, not Cint, feed back there; at
+10 kHz it reads 0.59, near the capacitor table's 0.65 less the extracted parasitics. The slew
+rate was scaled by 1e-9 twice, so the model never settled and gave 26.8 dB; with the units mended
+it gave 54.0 dB at tt against the ideal loop's 55.2 dB.
+
+## Self-test count on the model
+
+model_count runs the offset deck for its corner and sample, and the model with those two offsets
+and every other parameter ideal, through the controller's own count (model/tb_count.sv with
+rtl/caudsm_selftest.sv). The other parameters were left out to keep each of the 32 runs near a
+minute. To check that they don't move the count, the model was run by hand with the tt block
+parameters of a model_agree run and five noise seeds, at the offsets of three samples and at
+30 mV: the counts moved by at most one (511 against 511 and 512, 506 against 506 and 507, 513
+against 513, 529 against 529).
+
+With the input shorted the ideal loop idles in 1001, but not from every state: after a stretch
+with a nonzero input it can settle into a longer pattern (for example 010101010011), and a right
+window then reads 511 or 513. The controller's bench restarts the model from a fresh enable for
+its 512 case.
+
+The offset deck is run only by model_count now, which also prints its offsets for the
+offset_total row, so the 32 mismatch runs are not made twice.
+
+## SNDR against the 56 dB row (pending)
+
+model_sndr drives the model with a -6 dBFS tone at bin 127 of a 2^15-point FFT (62.0 kHz, 0.45 V
+differential), skips 256 cycles after the reset, and measures 32768 output bits with a Hann window
+(scripts/spectrum.tcl): signal in the tone's bin and two either side, noise and distortion in
+every other bin from 2 to 512 (250 kHz). The tone and window were chosen before the first result
+and are the same at every corner. The ideal loop (the model with its default parameters) gives
+55.15 dB on this tone and FFT, so the 56 dB row is out of reach for this loop at OSR 32 whatever
+the circuit does. The three attempts below were run at ss_hot, the worst corner of the first run
+of all four (54.26 dB, commit 606ee08 plus the model bench fixes), with that run's block
+parameters copied into the model by hand and eight noise seeds each:
+
+| attempt | what changed | SNDR over 8 seeds (dB) | median (dB) |
+|---|---|---|---|
+| 1 | nothing: the circuit as built | 53.89 to 55.37 | 54.32 |
+| 2 | thermal noise power halved, as Cs1, Cint1 and OTA1's current doubled would give at the same tau | 54.40 to 55.27 | 55.08 |
+| 3 | no noise at all, gain, settling, range and offsets kept | 55.11 | 55.11 |
+
+Attempt 2 was evaluated on the model only and not built: it would double int1's capacitor area
+and OTA1's current for 0.8 dB, and attempt 3 shows that even a noiseless circuit stays at the
+ideal loop's 55.1 dB. The spread over seeds (up to 1.5 dB) is the noise acting as dither on the
+1-bit loop's quantisation pattern, and it also lets a single run land above the ideal figure
+(ss_cold read 55.39 dB). The row stays pending with its best figure; the 60 dB stretch row is
+further out still.
