@@ -104,7 +104,7 @@ module caudsm_model (
     reset_left = reset_cycles;
   endtask
 
-  // Gaussian draw, Box-Muller on the seeded uniform generator
+  // Draw a Gaussian sample, Box-Muller on the seeded uniform generator
   function automatic real gaussian();
     real u1, u2;
     u1 = ($unsigned($random(noise_seed)) + 0.5) / 4294967296.0;
@@ -130,7 +130,7 @@ module caudsm_model (
     return value;
   endfunction
 
-  // clock rise: the comparator decides, int2 has taken y1, phase 1 samples the input
+  // Decide at the clock rise, while int2 takes y1 and phase 1 samples the input
   always @(posedge clk) begin
     if (en && reset_left > 0) reset_left = reset_left - 1;
     if (en) begin
@@ -141,7 +141,7 @@ module caudsm_model (
     end
   end
 
-  // clock fall: phase 2 integrates the sampled input against the DAC
+  // Integrate the sampled input against the DAC at the clock fall
   always @(negedge clk) begin
     real u, y1_next, y2_next;
     if (!en) begin

@@ -31,7 +31,7 @@ foreach corner $corners {
         }
     }
 }
-set terminal "set terminal pngcairo size 720,420 font 'DejaVu Sans,10'"
+set terminal "set terminal pngcairo noenhanced size 720,420 font 'DejaVu Sans,10'"
 
 # Model spectrum at the corner with the lowest SNDR, the ideal loop beside it
 set worst ""
@@ -44,6 +44,7 @@ gnuplot "$terminal
 set output '[file join $output model_spectrum.png]'
 set logscale x
 set xrange \[1e3:8e6\]
+set format x '%.0s%c'
 set yrange \[-140:0\]
 set xlabel 'frequency (Hz)'
 set ylabel 'level (dBFS)'
@@ -51,7 +52,7 @@ set grid
 set arrow from 250e3, graph 0 to 250e3, graph 1 nohead dt 2
 set label '250 kHz' at 260e3, -10
 set key bottom right
-set title 'Model output, -6 dBFS tone at 62.0 kHz, 2^{15}-point Hann FFT'
+set title 'Model output, -6 dBFS tone at 62.0 kHz, 2^15-point Hann FFT'
 plot '[file join $folder($worst) spectrum_ideal.txt]' using 1:2 with lines lc rgb '#999999' title 'ideal loop', \\
      '[file join $folder($worst) spectrum_circuit.txt]' using 1:2 with lines lc rgb '#1f4e9c' title 'model at $worst ([format %.1f $sndr($worst)] dB SNDR)'
 "
@@ -68,7 +69,7 @@ puts "plots: int1 settling"
 gnuplot "$terminal
 set output '[file join $output int1_settling.png]'
 set logscale y
-set xrange \[0:30\]
+set xrange \[0:28\]
 set yrange \[1e-4:200\]
 set xlabel 'time from phase start (ns)'
 set ylabel 'error (% of step)'
@@ -79,18 +80,21 @@ set title 'int1 extracted, first integrating phase after the reset, worst step'
 plot [join $plots {, }]
 "
 
-# OTA1 loop gain and phase in phase 2, every corner
+# OTA1 loop gain (solid) and phase (dashed) in phase 2, every corner
 set plots {}
+set colour 0
 foreach corner $corners {
     set file [file join $folder($corner) loop_gain.txt]
-    lappend plots "'$file' using 1:2 axes x1y1 with lines title '$corner gain'"
-    lappend plots "'$file' using 3:4 axes x1y2 with lines dt 2 title '$corner phase'"
+    incr colour
+    lappend plots "'$file' using 1:2 axes x1y1 with lines lc $colour title '$corner'"
+    lappend plots "'$file' using 3:4 axes x1y2 with lines lc $colour dt 2 notitle"
 }
 puts "plots: OTA1 loop gain"
 gnuplot "$terminal
 set output '[file join $output ota1_loop_gain.png]'
 set logscale x
-set xrange \[10:10e9\]
+set xrange \[1e3:10e9\]
+set format x '%.0s%c'
 set yrange \[-40:80\]
 set y2range \[-200:0\]
 set y2tics
@@ -99,7 +103,7 @@ set ylabel 'loop gain (dB)'
 set y2label 'phase (deg)'
 set grid
 set key bottom left
-set title 'OTA1 differential loop gain, integrating phase, int1 extracted'
+set title 'OTA1 differential loop gain (solid) and phase (dashed), integrating phase, int1 extracted'
 plot [join $plots {, }]
 "
 puts "plots: written to $output"

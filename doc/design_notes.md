@@ -328,6 +328,9 @@ model benches run their block decks through signoff's header and netlist in each
 | offset1, offset_cmp | offset.sp | int1 drift with the input shorted, comparator ramp |
 | capacitor ratios | the netlist | MIM area between the nets of Cs1, Cint1, C2a, C2b, Cint2 |
 
+The settling time of each phase is left at 27 ns, the shortest phase that the architecture's
+timing budget allows; the clock generator's non-overlap at the crossed corners leaves 29.4 to 30.4 ns.
+
 The noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The
 OTA's noise stored on the capacitors at the virtual ground at the end of phase 2 is (1 - beta) of
 its output noise, which referred to the input through Cs/Cint gives 0.61 mV at tt, and kT/C of
