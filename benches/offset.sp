@@ -86,14 +86,17 @@ meas tran y1_first find y1 at=$&t_first
 meas tran y1_last find y1 at=$&t_last
 let int1_ok = int1_ok and (abs(y1_first) lt 0.6) and (abs(y1_last) lt 0.6)
 
-* check that y1 swings about zero
+* Check that D is in step: its two steps from cycle first-1 to first+1 lift y1 by 2 x 0.25 x 0.9 V.
+* The step is judged alone, not y1's level, so that an offset's drift since the reset does not
+* count against it.
 let t_before = (first - 1)*period + 30e-9
 let t_after = (first + 1)*period + 30e-9
 let y1_before = 99
 let y1_after = 99
 meas tran y1_before find y1 at=$&t_before
 meas tran y1_after find y1 at=$&t_after
-let int1_ok = int1_ok and (abs(y1_before + y1_after) lt 0.5*abs(y1_before - y1_after))
+let y1_step = y1_after - y1_before
+let int1_ok = int1_ok and (y1_step gt 0.225) and (y1_step lt 0.675)
 
 * refer the drift per cycle to the input through Cs1/Cint1 = 1/4
 let int1_offset_mv = 999
@@ -143,6 +146,7 @@ if out_of_range or (int1_ok eq 0)
   let total_offset_mv = 999
 end
 
+echo "int1_ok = $&int1_ok"
 echo "int1_offset_mv = $&int1_offset_mv"
 echo "cmp_offset_mv = $&cmp_offset_mv"
 echo "out_of_range = $&out_of_range"

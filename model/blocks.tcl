@@ -180,10 +180,17 @@ proc blocks::parameters {{with_offsets 1}} {
     return $args
 }
 
+# Run the offset bench, and fail where it could not read one of its offsets
+proc blocks::offset_figures {} {
+    set figures [simulate benches/offset.sp offset {int1_ok int1_offset_mv cmp_offset_mv total_offset_mv out_of_range}]
+    if {[dict get $figures int1_ok] != 1} { error "offset bench: int1's drift could not be read (see offset.log)" }
+    if {[dict get $figures out_of_range] != 0} { error "offset bench: comparator threshold out of its ramp" }
+    return $figures
+}
+
 # Offsets of this corner and sample from the offset bench, in volts
 proc blocks::offsets {} {
-    set figures [simulate benches/offset.sp offset {int1_offset_mv cmp_offset_mv total_offset_mv out_of_range}]
-    if {[dict get $figures out_of_range] != 0} { error "offset bench: comparator threshold out of its ramp" }
+    set figures [offset_figures]
     return [list offset1 [expr {[dict get $figures int1_offset_mv] * 1e-3}] \
                  offset_cmp [expr {[dict get $figures cmp_offset_mv] * 1e-3}]]
 }

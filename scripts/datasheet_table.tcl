@@ -96,7 +96,8 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 
-proc show {number} {
+proc show {number {unit ""}} {
+    if {$unit eq "dB"} { return [format "%.2f" $number] }
     if {$number == 0} { return 0 }
     set digits [expr {max(0, 2 - int(floor(log10(abs($number)))))}]
     return [format "%.${digits}f" $number]
@@ -112,7 +113,8 @@ foreach row $order {
             set list [lsort -real $found($row,$corner)]
             set low [lindex $list 0]
             set high [lindex $list end]
-            lappend cells [expr {$low == $high ? [show $low] : "[show $low] to [show $high]"}]
+            set unit [expr {[dict exists $::rows($row) unit] ? [dict get $::rows($row) unit] : ""}]
+            lappend cells [expr {$low == $high ? [show $low $unit] : "[show $low $unit] to [show $high $unit]"}]
             set any 1
         } else {
             lappend cells ""

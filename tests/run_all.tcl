@@ -54,11 +54,24 @@ proc take_line {config pipe} {
         incr running -1
     }
 }
+# Share the cores by the configurations' planted faults: signoff gives each fault of a run an
+# equal part of its -j, and the input-finger fault reruns 32 mismatch runs. Together the runs ask
+# for twice the cores, as they did when each took them all.
+proc fault_count {config} {
+    set channel [open $config]
+    set count [regexp -all -line {^\[\[fault\]\]} [read $channel]]
+    close $channel
+    return [expr {max(1, $count)}]
+}
+set cores [exec nproc]
+set faults 0
+foreach config $configs { incr faults [fault_count $config] }
 set running 0
 foreach config $configs {
-    puts "== signoff run $config"
+    set share [expr {max(1, 2*$cores*[fault_count $config]/$faults)}]
+    puts "== signoff run -j $share $config"
     set last($config) ""
-    if {[catch {open [list | signoff run $config 2>@1]} pipe]} {
+    if {[catch {open [list | signoff run -j $share $config 2>@1]} pipe]} {
         set last($config) "could not run: $pipe"
         continue
     }

@@ -33,49 +33,64 @@ University, 1998, section 3.3.1), under a crossover bound that keeps each loop's
 
 ## Results
 
-The first integrator is drawn (`layout/`) and signed off from its extracted netlist: every row
-below that involves int1 simulates Magic's capacitance-only extraction of the layout, and the other
-five cells are schematics with junction areas and the estimated wires of the top cell. signoff
-labels such a row "met on the schematic", because not every cell of its bench is drawn. The
-figures were made by the sign-off runs inside `make test` in a clean clone of commit ea41edf
-(`.ci/run`, 23 passed, 0 failed). Every figure but the offset row's was the same in the
-clean-clone run of commit ce3671a, which ran the offset samples at tt alone. The rows from
-ota1_swing_high on are the project's own (see the design review), and the offset row gives the
-range over its eight mismatch samples.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions,
+the self-test, the model's parameters and the plots. The first integrator is drawn (`layout/`)
+and signed off from its extracted netlist: every row below that involves int1 simulates Magic's
+capacitance-only extraction of the layout, and the other five cells are schematics with junction
+areas and the estimated wires of the top cell. signoff labels such a row "met on the schematic",
+because not every cell of its bench is drawn. Model rows run the real-number model with block
+parameters simulated in the same run. The figures were made by the sign-off runs inside `make
+test` in a clean clone of commit CI_COMMIT (`.ci/run`, CI_COUNT). A range gives the spread over
+the mismatch samples, and the rows from ota1_swing_high on are the project's own.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| power | at most 9 mW | 0.445 |  |  |  |
-| int1_settle | at most 0.2 % | 0.0034 | 0.012 | 0.076 | 0.00088 |
-| int1_settle_stretch (stretch) | at most 0.05 % | 0.0034 | 0.012 | 0.076 | 0.00088 |
-| ota1_ph1_gain | at least 60 dB | 64.0 | 61.7 | 61.9 | 65.0 |
-| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.2 |
-| ota1_ph1_cm_pm | at least 60 deg | 92.8 | 88.9 | 83.8 | 95.5 |
-| ota1_ph2_gain | at least 60 dB | 64.0 | 61.4 | 61.9 | 65.0 |
-| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.5 | 75.7 |
-| ota1_ph2_cm_pm | at least 60 deg | 92.2 | 87.9 | 82.4 | 94.9 |
-| ota2_ph1_gain | at least 60 dB | 64.0 | 62.2 | 62.6 | 64.1 |
-| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.8 |
-| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 83.0 |
-| ota2_ph2_gain | at least 60 dB | 64.0 | 61.9 | 62.6 | 64.1 |
-| ota2_ph2_pm | at least 60 deg | 85.6 | 89.7 | 90.7 | 83.3 |
-| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.2 | 84.2 |
-| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 |
-| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 |
-| density_tt | 0.72 to 0.78 | 0.750 |  |  |  |
-| density | 0.72 to 0.78 | 0.750 | 0.758 | 0.758 | 0.750 |
-| ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 |
-| ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 |
-| sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.026 | 0.012 |
-| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 |
-| sampling_int2_y1 | at most 0.5 mV | 0.028 | 0.014 | 0.045 | 0.101 |
-| sampling_c2b | at most 0.5 mV | 0.032 | 0.015 | 0.027 | 0.055 |
-| startup_late_clock | at most 20 mV | 15.0 | 12.2 | 12.9 | 18.6 |
-| startup_late_clock_int2 | at most 20 mV | 3.42 | 4.78 | 4.96 | 13.9 |
-| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.84 to 3.09 | -8.94 to 3.27 | -9.84 to 2.43 |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|---|
+| power | at most 9 mW | 0.445 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.00337 | 0.012 | 0.0765 | 0.000877 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.00337 | 0.012 | 0.0765 | 0.000877 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.97 | 61.7 | 61.91 | 64.95 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.2 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 92.8 | 88.9 | 83.8 | 95.5 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 63.98 | 61.41 | 61.92 | 64.97 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.5 | 75.7 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 92.2 | 87.9 | 82.4 | 94.9 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 63.99 | 62.23 | 62.62 | 64.12 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.8 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 83.0 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 64.0 | 61.92 | 62.64 | 64.13 | schematic int2, extracted int1 beside it |
+| ota2_ph2_pm | at least 60 deg | 85.6 | 89.7 | 90.7 | 83.3 | schematic int2, extracted int1 beside it |
+| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.2 | 84.2 | schematic int2, extracted int1 beside it |
+| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 | extracted int1 |
+| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.75 |  |  |  | extracted int1, other cells schematic |
+| density | 0.72 to 0.78 | 0.75 | 0.758 | 0.758 | 0.75 | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 54.03 | 54.26 | 55.39 | 54.64 | model |
+| sndr_stretch | at least 60 dB, stretch | 54.03 | 54.26 | 55.39 | 54.64 | model |
+| selftest_count | 502 to 522, 8 samples | 507 to 514 | 507 to 514 | 506 to 513 | 506 to 514 | model, offsets from extracted int1 |
+| model_agreement | at most 0.025 | 0.00781 | 0 | 0 | 0.00781 | model against extracted int1 and schematic cells |
+| ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
+| ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
+| flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
+| flow_derate | at least 5 % | 5.0 |  |  |  | routed controller (OpenROAD) |
+| flow_drc | at most 0 | 0 |  |  |  | routed controller (OpenROAD) |
+| flow_antenna | at most 0 | 0 |  |  |  | routed controller (OpenROAD) |
+| flow_setup_slow | at least 0 ns | 17.1 |  |  |  | routed controller (OpenROAD) |
+| flow_hold_slow | at least 0 ns | 0.941 |  |  |  | routed controller (OpenROAD) |
+| flow_setup_fast | at least 0 ns | 18.2 |  |  |  | routed controller (OpenROAD) |
+| flow_hold_fast | at least 0 ns | 0.279 |  |  |  | routed controller (OpenROAD) |
+| ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
+| ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
+| sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.0261 | 0.012 | extracted int1 |
+| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0453 | 0.101 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0269 | 0.0549 | schematic int2 |
+| startup_late_clock | at most 20 mV | 15.0 | 12.2 | 12.9 | 18.6 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 3.42 | 4.78 | 4.96 | 13.9 | schematic int2, extracted int1 beside it |
+| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.84 to 3.09 | -8.94 to 3.27 | -9.84 to 2.43 | extracted int1, schematic comparator |
 
-Figures not yet measured (the model, the self-test controller and its flow) are listed in
-`signoff/pending` with their reasons, and CI prints that list.
+The SNDR row is out of reach for this loop at OSR 32 (the ideal loop gives 55.15 dB on the
+bench's tone and FFT) and stays in `signoff/pending` with its reason; CI prints that list. The
+three recorded attempts are in the design notes.
 
 ![caudsm_int1 layout](doc/caudsm_int1_layout.png)
 
@@ -107,9 +122,11 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 
 `make test` netlists the schematics, draws the first integrator, runs the script tests, then
 `signoff run` on every configuration in `signoff/`, and ends with a line `N passed, N failed`.
-In a clean clone on 8 cores it took 20.8 minutes (137 CPU-minutes) at commit ce3671a and 24.2
-minutes (165 CPU-minutes) at commit ea41edf, whose offset row adds 24 mismatch runs. Most of the time goes to the four
-160-cycle density runs and the 32 offset runs, all with int1 extracted.
+The two configurations run side by side, sharing the cores by their planted faults. In a clean
+clone on 8 cores, commit 9f6f26e took 35.3 minutes (185 CPU-minutes), 13 of them in the
+input-finger fault, which signoff ran two simulations at a time. CI_TIME Most of the time goes
+to the eight 160-cycle runs of the whole modulator (the density row and model_agree) and the 64
+offset runs of model_count (with and without the input-finger fault), all with int1 extracted.
 
 Other targets:
 

@@ -57,7 +57,6 @@ modulator:
 | clock | 16 MHz, 50 % duty, edges of 0.2 ns through 50 ohm in the benches |
 | input source impedance | 500 ohm a side in the benches |
 | vcmi | 0.65 to 0.75 V |
-| supply power | 0.445 mW at 1.8 V and 27 C |
 
 The signed-off corners are tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V,
 -40 C) and ff_cold (ff, 1.98 V, -40 C), with the kit's high resistors and capacitors at the slow
@@ -75,12 +74,62 @@ For a self-test, keep the modulator enabled and pulse st_start for one clock cyc
 controller raises st_short on the next falling clock edge, waits 32 settling cycles, counts the
 ones of dout over exactly 1024 cycles and drops st_short, which stays high for exactly 1056
 cycles. It then shifts a start bit and the 11-bit count out on st_sdo and raises st_done. With
-the input shorted the count is 512 plus the input-referred offset's share, about 0.57 counts per
-millivolt of offset at the drift bench's reading. A count outside 502 to 522 fails the part.
+the input shorted the count is 512 plus about 0.57 counts for each millivolt of input-referred
+offset. A count outside 502 to 522 fails the part.
 
 ## Performance
 
-RESULTS
+Every row of the specification and the project's own rows, from the sign-off of the clean-clone
+CI run named below. The first integrator's settling row is also judged in its own analog
+configuration (signoff/caudsm_int1.toml), on the same extraction, with the same figures.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | source |
+|---|---|---|---|---|---|---|
+| power | at most 9 mW | 0.445 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.00337 | 0.012 | 0.0765 | 0.000877 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.00337 | 0.012 | 0.0765 | 0.000877 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.97 | 61.7 | 61.91 | 64.95 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.2 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 92.8 | 88.9 | 83.8 | 95.5 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 63.98 | 61.41 | 61.92 | 64.97 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.5 | 75.7 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 92.2 | 87.9 | 82.4 | 94.9 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 63.99 | 62.23 | 62.62 | 64.12 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.8 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 83.0 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 64.0 | 61.92 | 62.64 | 64.13 | schematic int2, extracted int1 beside it |
+| ota2_ph2_pm | at least 60 deg | 85.6 | 89.7 | 90.7 | 83.3 | schematic int2, extracted int1 beside it |
+| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.2 | 84.2 | schematic int2, extracted int1 beside it |
+| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 | extracted int1 |
+| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.75 |  |  |  | extracted int1, other cells schematic |
+| density | 0.72 to 0.78 | 0.75 | 0.758 | 0.758 | 0.75 | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 54.03 | 54.26 | 55.39 | 54.64 | model |
+| sndr_stretch | at least 60 dB, stretch | 54.03 | 54.26 | 55.39 | 54.64 | model |
+| selftest_count | 502 to 522, 8 samples | 507 to 514 | 507 to 514 | 506 to 513 | 506 to 514 | model, offsets from extracted int1 |
+| model_agreement | at most 0.025 | 0.00781 | 0 | 0 | 0.00781 | model against extracted int1 and schematic cells |
+| ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
+| ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
+| flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
+| flow_derate | at least 5 % | 5.0 |  |  |  | routed controller (OpenROAD) |
+| flow_drc | at most 0 | 0 |  |  |  | routed controller (OpenROAD) |
+| flow_antenna | at most 0 | 0 |  |  |  | routed controller (OpenROAD) |
+| flow_setup_slow | at least 0 ns | 17.1 |  |  |  | routed controller (OpenROAD) |
+| flow_hold_slow | at least 0 ns | 0.941 |  |  |  | routed controller (OpenROAD) |
+| flow_setup_fast | at least 0 ns | 18.2 |  |  |  | routed controller (OpenROAD) |
+| flow_hold_fast | at least 0 ns | 0.279 |  |  |  | routed controller (OpenROAD) |
+| ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
+| ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
+| sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.0261 | 0.012 | extracted int1 |
+| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0453 | 0.101 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0269 | 0.0549 | schematic int2 |
+| startup_late_clock | at most 20 mV | 15.0 | 12.2 | 12.9 | 18.6 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 3.42 | 4.78 | 4.96 | 13.9 | schematic int2, extracted int1 beside it |
+| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.84 to 3.09 | -8.94 to 3.27 | -9.84 to 2.43 | extracted int1, schematic comparator |
+
+The table is generated by scripts/datasheet_table.tcl from that run's
+build/signoff/caudsm/spec/values.csv. Figures come from the CI run of commit CI_COMMIT.
 
 The source column says where each figure comes from. Transistor rows simulate the extracted
 first integrator together with the schematics of the other five cells, with junction areas and
@@ -97,14 +146,40 @@ is added a sample at a time from seeded Gaussian draws. Every model bench simula
 the same run before it runs the model: the loop gain, feedback factor and crossover of each OTA
 on its phase, `.noise` at each OTA output, the output limits, the tail currents, the input RC and
 the offsets. The noise figure is an estimate from `.noise`, because ngspice's devices are silent
-in a transient, and it leaves out flicker noise. The parameters of the last CI run:
+in a transient, and it leaves out flicker noise. The parameters of the same CI run (model_sndr,
+no mismatch), generated by scripts/datasheet_model.tcl from its logs:
 
-PARAMETERS
+| parameter | unit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| OTA1 DC gain | V/V | 1582 | 1176 | 1247 | 1772 |
+| OTA1 feedback factor, integrating |  | 0.587 | 0.608 | 0.619 | 0.570 |
+| OTA1 time constant, integrating | ns | 1.60 | 2.16 | 1.60 | 1.26 |
+| OTA1 time constant, sampling, int2 loading it | ns | 1.52 | 2.05 | 1.53 | 1.18 |
+| OTA1 differential slew rate | V/ns | 0.112 | 0.101 | 0.0994 | 0.122 |
+| int1 output limit, differential | V | 1.19 | 1.10 | 1.21 | 1.24 |
+| OTA2 DC gain | V/V | 1585 | 1248 | 1355 | 1610 |
+| OTA2 feedback factor, integrating |  | 0.481 | 0.488 | 0.495 | 0.477 |
+| OTA2 time constant, integrating | ns | 2.63 | 3.72 | 2.77 | 2.00 |
+| OTA2 differential slew rate | V/ns | 0.0828 | 0.0717 | 0.0700 | 0.0934 |
+| int2 output limit, differential | V | 1.19 | 1.11 | 1.22 | 1.23 |
+| input source, switch and Cs1 | ns | 0.278 | 0.350 | 0.432 | 0.224 |
+| int1 noise a sample, input-referred, rms (estimate from .noise and kT/C) | uV | 672 | 746 | 552 | 614 |
+| int2 noise a sample, referred to its y1 input, rms (estimate) | uV | 578 | 652 | 481 | 529 |
+| int1 offset, input-referred, no mismatch | mV | -1.29 | -1.06 | -1.10 | -1.68 |
+| comparator threshold, no mismatch | mV | 0 | 0 | 0 | 0 |
+| ideal loop on the same tone and FFT | dB | 55.15 | 55.15 | 55.15 | 55.15 |
+| model SNDR | dB | 54.03 | 54.26 | 55.39 | 54.64 |
+
+A comparator threshold of 0 means that it lies within the offset bench's 2.7 mV ramp step about
+zero.
 
 The model's ones density agrees with the transistors' over the density row's window, at +0.30 V
 (a density of 2/3, which has no short period), within the model_agreement row above.
 
 ## Plots
+
+The plots were made by `make plots` on commit 9049b52, from runs at the four corners outside CI
+(benches/plots.toml), with the same block parameters and seeds as the CI benches.
 
 ![Model output spectrum](model_spectrum.png)
 
@@ -125,4 +200,22 @@ The drawn first integrator, 276 x 134 um: the OTA, the capacitor array and the s
 
 ## Unmet and open
 
-UNMET
+The SNDR row (56 dB) is not met, and it can't be met by this loop at OSR 32. The ideal loop gives
+55.15 dB on the bench's tone and FFT, and the model gives 54.03 to 55.39 dB over the corners
+(54.03 dB at tt is the worst of this run). Three attempts at the worst corner of an earlier run
+(ss_hot) are recorded in the design notes: halving the thermal noise power and removing the noise
+altogether both leave the model near the ideal loop's 55.1 dB. The 60 dB stretch row is further
+out. The 0.05 % settling stretch row is missed at ss_cold (0.0765 %).
+
+The settle row of the analog configuration stays on the pending list: signoff judges a row of
+kind analog as met only when every cell of its bench is drawn, and the clock generator, bias, DAC
+and int2 are schematics. The same row is met in the models configuration with int1 extracted.
+
+The thinnest margins are the start-up common mode of int1 at ff_cold (18.6 mV against 20 mV,
+with the clock running or starting late), OTA1's gain at ss_hot (61.4 dB) and, at the crossed
+corners, 60.1 dB at fs, 1.62 V, -40 C. The drawn core has a systematic offset of about -1.3 mV at
+tt, because the tracks of its two halves are not the same length.
+
+Noise figures are estimates from `.noise`, since ngspice's devices are silent in a transient. The
+model draws each sample's noise from them with fixed seeds, and the SNDR of a single run moves by
+up to 1.5 dB with the seed, because the noise dithers the 1-bit loop's pattern.

@@ -361,6 +361,14 @@ its 512 case.
 The offset deck is run only by model_count now, which also prints its offsets for the
 offset_total row, so the 32 mismatch runs are not made twice.
 
+The first CI run with the planted input-finger fault showed that the offset deck could not read
+offsets above about 60 mV: it checked that y1 swung evenly about zero, and an offset's drift since
+the reset tipped that check, so the deck printed its 999 mV placeholder, which model_count took as
+an offset and counted 1024 (17 of the 32 runs). The deck now checks D's step alone (the two DAC
+steps around cycle 14 must lift y1 by 0.225 to 0.675 V, 0.44 V when in step) and prints int1_ok,
+and the model benches stop with an error when it is 0. The offsets of the unpatched design did not
+change.
+
 ## SNDR against the 56 dB row (pending)
 
 model_sndr drives the model with a -6 dBFS tone at bin 127 of a 2^15-point FFT (62.0 kHz, 0.45 V
@@ -385,3 +393,39 @@ ideal loop's 55.1 dB. The spread over seeds (up to 1.5 dB) is the noise acting a
 1-bit loop's quantisation pattern, and it also lets a single run land above the ideal figure
 (ss_cold read 55.39 dB). The row stays pending with its best figure; the 60 dB stretch row is
 further out still.
+
+## Self-test controller
+
+rtl/caudsm_selftest.sv takes st_start at a clock rise, raises st_short on the next falling edge
+(a change at the rise would clip the clock generator's phase-1 sampling pulses for a cycle),
+waits 32 cycles, adds dout on 1024 rises and drops st_short, which is high for exactly 1056
+cycles. Counting the rise that takes st_start as cycle 0, the counted rises are 33 to 1056, the
+start bit goes out in cycle 1056, the 11 count bits MSB first in cycles 1057 to 1067, and st_done
+rises in cycle 1068. Yosys maps it to 150 cells, 38 of them flip-flops (one on the falling edge).
+
+Because the shorted loop idles in 1001, a window off by a cycle still reads 512, so the
+self-checking bench (benches/ctrl_bench_tb.sv) drives dout itself as well as through the model:
+a single 1 in the first and in the last counted cycle, ones only just outside the window, all
+ones and all zeros, and a seeded random pattern. The planted late-counter fault
+(tests/faults/late_counter.patch, the count enabled a cycle after its stretch begins) fails 6 of
+its 79 checks. An early enable was tried by hand and also failed 6, and three other window slips
+failed 4 each, while the model's own 512 case passed under all of them.
+
+The flow (flow/ctrl_flow.tcl) runs the stock OpenROAD-flow-scripts on sky130_fd_sc_hd at 62.5 ns,
+repairing and timing the kit's ss_100C_1v60 and ff_n40C_1v95 libraries (synthesis stays on tt),
+with a 5 % derate in the design's own SDC. OpenSTA takes one of -early and -late in each
+set_timing_derate call, so the SDC has two lines. dout has the comparator's 8 ns as its input
+delay, and the other ports 20 % of the period. The first settings closed with no violation, and
+the slow and fast slacks are read from each corner's own timing of the finished design.
+
+## Planted input-finger fault
+
+tests/faults/input_fingers.patch wires the outer A finger of OTA1's A B B A input pair to M2, in
+the layout and the schematic alike, so M1 has one 12 um finger against M2's three and LVS still
+matches. The offset deck reads 72.5 mV at tt, 59.0 mV at ss_cold and 63.8 mV at ff_cold (counts
+554, 545 and 548), against the 37 mV that the design review expected from weak inversion. Two
+things make up the difference: the pair is in moderate inversion (52.8 mV between the gates
+balances it at tt, in a DC run of the pair alone), and the offset deck reads any pair offset
+about 1.4 times larger (an ideal 52.8 mV source in series with M1's gate on the unpatched
+extraction read 72.9 mV). The likely cause of the factor is the stray capacitance at the top
+plates, charged with Cs1 each cycle, but that was not checked.
