@@ -377,9 +377,9 @@ differential), skips 256 cycles after the reset, and measures 32768 output bits 
 every other bin from 2 to 512 (250 kHz). The tone and window were chosen before the first result
 and are the same at every corner. The ideal loop (the model with its default parameters) gives
 55.15 dB on this tone and FFT, so the 56 dB row is out of reach for this loop at OSR 32 whatever
-the circuit does. The three attempts below were run at ss_hot, the worst corner of the first run
-of all four (54.26 dB, commit 606ee08 plus the model bench fixes), with that run's block
-parameters copied into the model by hand and eight noise seeds each:
+the circuit does. The three attempts below were run at ss_hot (54.26 dB in the first run of the
+model bench there, commit 606ee08 plus the model bench fixes; tt read 54.03 dB), with that run's
+block parameters copied into the model by hand and eight noise seeds each:
 
 | attempt | what changed | SNDR over 8 seeds (dB) | median (dB) |
 |---|---|---|---|
