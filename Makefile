@@ -11,7 +11,7 @@ JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png density sndr ctrl flow plots test check caps ota-char review-startup review-timing review-swing review-crossed clean
+.PHONY: all netlist layout layout-png density sndr ctrl flow plots tables test check caps ota-char review-startup review-timing review-swing review-crossed clean
 
 all: netlist layout
 
@@ -59,6 +59,11 @@ flow:
 plots: netlist layout
 	signoff sim benches/plots.toml plot_data --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out $(BUILD)/plots
 	tclsh scripts/plots.tcl $(BUILD)/plots/spec/plot_data doc
+
+# datasheet tables from the last sign-off run of signoff/caudsm.toml
+tables:
+	tclsh scripts/datasheet_table.tcl results $(BUILD)/signoff/caudsm/spec/values.csv $(CONFIG)
+	tclsh scripts/datasheet_table.tcl model $(BUILD)/signoff/caudsm/spec/model_sndr
 
 # script tests, then every sign-off configuration, with a closing count
 test: netlist layout

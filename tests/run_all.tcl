@@ -38,47 +38,68 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
 }
 if {$configs eq ""} { incr failed; lappend misses "no sign-off configuration" }
 
-# Run the configurations side by side, so that one's long runs fill the cores the other leaves
-# idle; each line is printed as it comes, behind its configuration's name
-proc take_line {config pipe} {
-    global last running
-    if {[gets $pipe line] >= 0} {
-        puts "\[[file rootname [file tail $config]]\] $line"
-        flush stdout
-        if {[string trim $line] ne ""} { set last($config) [string trim $line] }
-        return
-    }
-    if {[eof $pipe]} {
-        fconfigure $pipe -blocking 1
-        catch {close $pipe}
-        incr running -1
-    }
-}
-# Share the cores by the configurations' planted faults: signoff gives each fault of a run an
-# equal part of its -j, and the input-finger fault reruns 32 mismatch runs. Together the runs ask
-# for twice the cores, as they did when each took them all.
+# Start the configuration with the most planted faults first, and each next one once the one
+# before it has finished its spec check. signoff runs the faults last and gives each an equal
+# part of -j, so the input-finger fault's 32 mismatch runs would otherwise go four at a time on
+# an idle machine. -j is one and a half times the cores, which keeps the spec phase's longest
+# runs well inside their time-outs.
 proc fault_count {config} {
     set channel [open $config]
     set count [regexp -all -line {^\[\[fault\]\]} [read $channel]]
     close $channel
-    return [expr {max(1, $count)}]
+    return $count
 }
-set cores [exec nproc]
-set faults 0
-foreach config $configs { incr faults [fault_count $config] }
-set running 0
-foreach config $configs {
-    set share [expr {max(1, 2*$cores*[fault_count $config]/$faults)}]
+
+proc start_next {} {
+    global queue last running cores
+    if {$queue eq ""} { return }
+    set config [lindex $queue 0]
+    set queue [lrange $queue 1 end]
+    set share [expr {max(1, 3*$cores/2)}]
     puts "== signoff run -j $share $config"
+    flush stdout
     set last($config) ""
     if {[catch {open [list | signoff run -j $share $config 2>@1]} pipe]} {
         set last($config) "could not run: $pipe"
-        continue
+        start_next
+        return
     }
     fconfigure $pipe -blocking 0 -buffering line
     fileevent $pipe readable [list take_line $config $pipe]
     incr running
 }
+
+# Print each line behind its configuration's name, and start the next configuration when this
+# one's spec check reports, or when it ends
+proc take_line {config pipe} {
+    global last running started_next
+    if {[gets $pipe line] >= 0} {
+        puts "\[[file rootname [file tail $config]]\] $line"
+        flush stdout
+        if {[string trim $line] ne ""} { set last($config) [string trim $line] }
+        if {![info exists started_next($config)] && [regexp {^\s*(PASS|FAIL|OPEN|N/A)\s+spec\s} $line]} {
+            set started_next($config) 1
+            start_next
+        }
+        return
+    }
+    if {[eof $pipe]} {
+        fconfigure $pipe -blocking 1
+        catch {close $pipe}
+        if {![info exists started_next($config)]} {
+            set started_next($config) 1
+            start_next
+        }
+        incr running -1
+    }
+}
+
+set cores [exec nproc]
+set queue {}
+foreach config $configs { lappend queue [list [fault_count $config] $config] }
+set queue [lmap entry [lsort -integer -decreasing -index 0 $queue] {lindex $entry 1}]
+set running 0
+start_next
 while {$running > 0} { vwait running }
 
 # the verdict line goes on after its first two words, with the design's name

@@ -139,6 +139,7 @@ Other targets:
 | `make ctrl` | the self-test controller's reset test and self-checking bench in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, printing slacks and violations |
 | `make plots` | the datasheet's plots, from runs at the four corners (about 25 CPU-minutes) |
+| `make tables` | prints the datasheet's two tables from the last `signoff run signoff/caudsm.toml` |
 | `make caps` | rewrites the capacitor table from `data/capopt_inputs.txt` and `data/ota_char.txt` |
 | `make ota-char` | re-measures the OTAs at ss_hot and ff_cold for the optimiser |
 | `make review-startup` | start-up with the clock starting 0.5 us after en, every corner |

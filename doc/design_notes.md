@@ -429,3 +429,17 @@ balances it at tt, in a DC run of the pair alone), and the offset deck reads any
 about 1.4 times larger (an ideal 52.8 mV source in series with M1's gate on the unpatched
 extraction read 72.9 mV). The likely cause of the factor is the stray capacitance at the top
 plates, charged with Cs1 each cycle, but that was not checked.
+
+## CI time
+
+The first clean-clone run with the model and the controller took 35.3 minutes on 8 cores, 13 of
+them in the faults check: signoff runs the planted faults last and gives each an equal part of
+-j, so the input-finger fault's 32 mismatch runs went two at a time on an otherwise idle machine.
+signoff also starts its runs in the order of the locked rows, so model_agree's four 160-cycle
+transistor runs start after the 32 runs of model_count and finish last. Three changes followed:
+the test runner starts signoff/caudsm.toml first with -j of one and a half times the cores (four
+cores for each fault), and starts signoff/caudsm_int1.toml when the first has finished its spec
+check, so that its settle runs fill the cores that the faults leave. model_agree's transistor
+run allows 3 ns time steps between the clock edges: run from the CI's own decks at all four
+corners, it gave the same ones as with the deck's 1 ns (86, 85, 85 and 86) in 4.7 to 7.1
+minutes. The density row's own deck is unchanged.
