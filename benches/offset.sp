@@ -64,7 +64,11 @@ ccmp_dout cmp_dout 0 20f
 .control
 set num_threads=1
 save v(supply) v(rst) v(y1p) v(y1n) v(cmp_d) v(cmp_diff)
-tran 0.5n 1.45u
+
+* Allow 5 ns steps between the clock edges, which the step control still refines: on four
+* mismatch samples the offsets moved by 0.013 mV at most against 0.5 ns, and the run took a
+* fifth less time.
+tran 0.5n 1.45u 0 5n
 
 let half = 0.5*v(supply)[0]
 let period = 62.5e-9

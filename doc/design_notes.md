@@ -442,4 +442,12 @@ cores for each fault), and starts signoff/caudsm_int1.toml when the first has fi
 check, so that its settle runs fill the cores that the faults leave. model_agree's transistor
 run allows 3 ns time steps between the clock edges: run from the CI's own decks at all four
 corners, it gave the same ones as with the deck's 1 ns (86, 85, 85 and 86) in 4.7 to 7.1
-minutes. The density row's own deck is unchanged.
+minutes; 5 ns saved only another 5 % at tt and was not taken. The density row's own deck is
+unchanged.
+
+With these, commit 58b5ee1 took 30.8 minutes: the spec check 22.5 minutes, with model_agree's
+ff_cold run alone for its last six, and the faults 7.6 minutes, with the analog configuration
+done inside them. Each offset run took 80 to 130 s under that load, and 64 of them are made (32
+for the count, 32 for the fault). The offset deck now allows 5 ns steps between the clock
+edges: on four mismatch samples (tt, ss_hot, ss_cold and ff_cold) its offsets moved by at most
+0.013 mV against the 0.5 ns steps, and the runs took 10 to 30 % less time.
