@@ -40,7 +40,7 @@ capacitance-only extraction of the layout, and the other five cells are schemati
 areas and the estimated wires of the top cell. signoff labels such a row "met on the schematic",
 because not every cell of its bench is drawn. Model rows run the real-number model with block
 parameters simulated in the same run. The figures were made by the sign-off runs inside `make
-test` in a clean clone of commit CI_COMMIT (`.ci/run`, CI_COUNT). A range gives the spread over
+test` in a clean clone of commit ab050bb (`.ci/run`, 40 passed, 0 failed). A range gives the spread over
 the mismatch samples, and the rows from ota1_swing_high on are the project's own.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
@@ -64,8 +64,8 @@ the mismatch samples, and the rows from ota1_swing_high on are the project's own
 | int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
 | density_tt | 0.72 to 0.78 | 0.75 |  |  |  | extracted int1, other cells schematic |
 | density | 0.72 to 0.78 | 0.75 | 0.758 | 0.758 | 0.75 | extracted int1, other cells schematic |
-| sndr | at least 56 dB | 54.03 | 54.26 | 55.39 | 54.64 | model |
-| sndr_stretch | at least 60 dB, stretch | 54.03 | 54.26 | 55.39 | 54.64 | model |
+| sndr | at least 56 dB | 53.56 | 54.27 | 54.71 | 54.96 | model |
+| sndr_stretch | at least 60 dB, stretch | 53.56 | 54.27 | 54.71 | 54.96 | model |
 | selftest_count | 502 to 522, 8 samples | 507 to 514 | 507 to 514 | 506 to 513 | 506 to 514 | model, offsets from extracted int1 |
 | model_agreement | at most 0.025 | 0.00781 | 0 | 0 | 0.00781 | model against extracted int1 and schematic cells |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
@@ -86,7 +86,7 @@ the mismatch samples, and the rows from ota1_swing_high on are the project's own
 | sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0269 | 0.0549 | schematic int2 |
 | startup_late_clock | at most 20 mV | 15.0 | 12.2 | 12.9 | 18.6 | extracted int1 |
 | startup_late_clock_int2 | at most 20 mV | 3.42 | 4.78 | 4.96 | 13.9 | schematic int2, extracted int1 beside it |
-| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.84 to 3.09 | -8.94 to 3.27 | -9.84 to 2.43 | extracted int1, schematic comparator |
+| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.76 | -8.83 to 3.09 | -8.93 to 3.28 | -9.84 to 2.43 | extracted int1, schematic comparator |
 
 The SNDR row is out of reach for this loop at OSR 32 (the ideal loop gives 55.15 dB on the
 bench's tone and FFT) and stays in `signoff/pending` with its reason; CI prints that list. The
@@ -122,11 +122,13 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 
 `make test` netlists the schematics, draws the first integrator, runs the script tests, then
 `signoff run` on every configuration in `signoff/`, and ends with a line `N passed, N failed`.
-The two configurations run side by side, sharing the cores by their planted faults. In a clean
-clone on 8 cores, commit 9f6f26e took 35.3 minutes (185 CPU-minutes), 13 of them in the
-input-finger fault, which signoff ran two simulations at a time. CI_TIME Most of the time goes
-to the eight 160-cycle runs of the whole modulator (the density row and model_agree) and the 64
-offset runs of model_count (with and without the input-finger fault), all with int1 extracted.
+signoff/caudsm.toml runs first, with -j of one and a half times the cores, and
+signoff/caudsm_int1.toml starts once the first has finished its spec check, so that it runs
+beside the planted faults. In a clean clone on 8 cores, commit ab050bb took 25.4 minutes (161
+CPU-minutes): 19 minutes in the spec check and 6 in the faults, with the analog configuration
+inside them. Most of the time goes to the eight 160-cycle runs of the whole modulator (the
+density row and model_agree) and the 64 offset runs of model_count (with and without the
+input-finger fault), all with int1 extracted. The design notes give the earlier timings.
 
 Other targets:
 

@@ -450,4 +450,7 @@ ff_cold run alone for its last six, and the faults 7.6 minutes, with the analog 
 done inside them. Each offset run took 80 to 130 s under that load, and 64 of them are made (32
 for the count, 32 for the fault). The offset deck now allows 5 ns steps between the clock
 edges: on four mismatch samples (tt, ss_hot, ss_cold and ff_cold) its offsets moved by at most
-0.013 mV against the 0.5 ns steps, and the runs took 10 to 30 % less time.
+0.013 mV against the 0.5 ns steps, and the runs took 10 to 30 % less time. Commit ab050bb then
+took 25.4 minutes in a clean clone (161 CPU-minutes): the spec check 19.0 minutes and the faults
+6.0. The model's SNDR moved with the offsets' last digits (tt from 54.03 to 53.56 dB), as the
+noise seeds move it (see the SNDR section).
