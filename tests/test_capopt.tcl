@@ -9,14 +9,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts capopt.tcl]
 set cases [file join $root tests cases capopt]
 
-proc scratch {name text} {
-    set path [file join [::tcltest::temporaryDirectory] $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-proc slurp {path} { set channel [open $path]; set text [read $channel]; close $channel; return $text }
+source [file join [file dirname [info script]] helpers.tcl]
 proc near {value expected tolerance} { expr {abs($value - $expected) <= $tolerance*abs($expected)} }
 
 set in [capopt::read_inputs [file join $cases inputs.txt]]

@@ -12,14 +12,7 @@ source $script
 set n 32768
 set twopi [expr {8.0*atan(1.0)}]
 
-proc scratch {name text} {
-    set path [file join [::tcltest::temporaryDirectory] $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-proc slurp {path} { set channel [open $path]; set text [read $channel]; close $channel; return $text }
+source [file join [file dirname [info script]] helpers.tcl]
 proc near {value expected tolerance} { expr {abs($value - $expected) <= $tolerance} }
 
 # Sum of coherent tones, each {bin amplitude phase}, on a DC offset
