@@ -80,14 +80,20 @@ set title 'int1 extracted, first integrating phase after the reset, worst step'
 plot [join $plots {, }]
 "
 
-# OTA1 loop gain (solid) and phase (dashed) in phase 2, every corner
+# OTA1 loop gain beta A (solid) and phase (dashed) in phase 2, every corner, with the crossover
+# and phase margin that the loop-gain bench measured marked on each curve
 set plots {}
+set marks {}
 set colour 0
 foreach corner $corners {
     set file [file join $folder($corner) loop_gain.txt]
+    set ugf_hz [expr {[read_figure $folder($corner) loop_ugf_mhz] * 1e6}]
+    set pm [read_figure $folder($corner) loop_pm_deg]
     incr colour
-    lappend plots "'$file' using 1:2 axes x1y1 with lines lc $colour title '$corner'"
+    lappend plots "'$file' using 1:2 axes x1y1 with lines lc $colour title '$corner, PM [format %.1f $pm] deg at [format %.0f [expr {$ugf_hz/1e6}]] MHz'"
     lappend plots "'$file' using 3:4 axes x1y2 with lines lc $colour dt 2 notitle"
+    lappend marks "set object circle at $ugf_hz, 0 size screen 0.006 fc lt $colour fs solid"
+    lappend marks "set arrow from first $ugf_hz, second [expr {$pm - 180}] to first $ugf_hz, second -180 lc $colour lw 2 nohead"
 }
 puts "plots: OTA1 loop gain"
 gnuplot "$terminal
@@ -99,11 +105,13 @@ set yrange \[-40:80\]
 set y2range \[-200:0\]
 set y2tics
 set xlabel 'frequency (Hz)'
-set ylabel 'loop gain (dB)'
-set y2label 'phase (deg)'
+set ylabel 'loop gain beta A (dB)'
+set y2label 'phase of beta A (deg)'
 set grid
+set arrow from graph 0, second -180 to graph 1, second -180 nohead dt 3 lc rgb '#999999'
+[join $marks \n]
 set key bottom left
-set title 'OTA1 differential loop gain (solid) and phase (dashed), integrating phase, int1 extracted'
+set title 'OTA1 differential loop gain beta A (solid) and phase (dashed), integrating phase, int1 extracted'
 plot [join $plots {, }]
 "
 puts "plots: written to $output"

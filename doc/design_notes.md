@@ -237,10 +237,10 @@ OTA2's settling is not a row of its own, so the table's rounding was not followe
 ## Offset bench
 
 The offset bench (benches/offset.sp) reads int1's drift with the input shorted to vcm and the
-DAC alternating, over 16 cycles, and refers it to the input through Cs1/Cint1. D runs 1, 0, 0, 1
+DAC alternating, over 8 cycles, and refers it to the input through Cs1/Cint1. D runs 1, 0, 0, 1
 rather than 1, 0, 1, 0: the plain alternation keeps y1 on one side of zero, where OTA1's finite
 gain alone drifts it by 0.07 mV input-referred at tt. A +5 mV input read +4.98 mV (tt, no
-mismatch, schematic). The comparator's offset comes from a ramp of 1.7 mV a cycle, and enters the
+mismatch, schematic). The comparator's offset comes from a ramp of 2.7 mV a cycle, and enters the
 total divided by the loop's DC gain, so it adds at most 8e-6 of itself.
 
 With int1 extracted and no mismatch, the bench reads -1.30 mV at tt (commit 3bc8615, the same
