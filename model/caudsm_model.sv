@@ -2,7 +2,10 @@
 
 `timescale 1ns / 1ps
 
-module caudsm_model (
+module caudsm_model #(
+  parameter int  LANE  = -1,   // >= 0: take the seed from +seed<LANE>= instead of +seed=
+  parameter bit  IDEAL = 1'b0  // keep the ideal parameters, with +dither= as int1's noise
+) (
   input  logic clk,
   input  logic en,
   input  logic st_short,
@@ -16,6 +19,8 @@ module caudsm_model (
   real cs1_cint1   = 0.25;   // Cs1 / Cint1
   real c2a_cint2   = 0.5;    // C2a / Cint2
   real c2b_cint2   = 0.25;   // C2b / Cint2
+  real cp1_cint1   = 0.0;    // parasitic at int1's virtual ground / Cint1
+  real cp2_cint2   = 0.0;    // parasitic at int2's virtual ground / Cint2
   real beta1       = 0.8;    // OTA1 feedback factor, integrating
   real beta2       = 0.57;   // OTA2 feedback factor, integrating
   real gain1       = 1e12;   // OTA1 DC gain (V/V)
@@ -53,37 +58,47 @@ module caudsm_model (
   real leak1, leak2, k1, k2a, k2b;
 
   initial begin
-    void'($value$plusargs("vref=%f", vref));
-    void'($value$plusargs("cs1_cint1=%f", cs1_cint1));
-    void'($value$plusargs("c2a_cint2=%f", c2a_cint2));
-    void'($value$plusargs("c2b_cint2=%f", c2b_cint2));
-    void'($value$plusargs("beta1=%f", beta1));
-    void'($value$plusargs("beta2=%f", beta2));
-    void'($value$plusargs("gain1=%f", gain1));
-    void'($value$plusargs("gain2=%f", gain2));
-    void'($value$plusargs("tau1_ph2=%f", tau1_ph2));
-    void'($value$plusargs("tau1_ph1=%f", tau1_ph1));
-    void'($value$plusargs("tau2_ph2=%f", tau2_ph2));
-    void'($value$plusargs("slew1=%f", slew1));
-    void'($value$plusargs("slew2=%f", slew2));
-    void'($value$plusargs("t_integrate=%f", t_integrate));
-    void'($value$plusargs("t_sample=%f", t_sample));
-    void'($value$plusargs("tau_in=%f", tau_in));
-    void'($value$plusargs("swing1=%f", swing1));
-    void'($value$plusargs("swing2=%f", swing2));
-    void'($value$plusargs("offset1=%f", offset1));
-    void'($value$plusargs("offset_cmp=%f", offset_cmp));
-    void'($value$plusargs("noise1=%f", noise1));
-    void'($value$plusargs("noise2=%f", noise2));
-    void'($value$plusargs("dout_delay=%f", dout_delay));
+    if (!IDEAL) begin
+      void'($value$plusargs("vref=%f", vref));
+      void'($value$plusargs("cs1_cint1=%f", cs1_cint1));
+      void'($value$plusargs("c2a_cint2=%f", c2a_cint2));
+      void'($value$plusargs("c2b_cint2=%f", c2b_cint2));
+      void'($value$plusargs("cp1_cint1=%f", cp1_cint1));
+      void'($value$plusargs("cp2_cint2=%f", cp2_cint2));
+      void'($value$plusargs("beta1=%f", beta1));
+      void'($value$plusargs("beta2=%f", beta2));
+      void'($value$plusargs("gain1=%f", gain1));
+      void'($value$plusargs("gain2=%f", gain2));
+      void'($value$plusargs("tau1_ph2=%f", tau1_ph2));
+      void'($value$plusargs("tau1_ph1=%f", tau1_ph1));
+      void'($value$plusargs("tau2_ph2=%f", tau2_ph2));
+      void'($value$plusargs("slew1=%f", slew1));
+      void'($value$plusargs("slew2=%f", slew2));
+      void'($value$plusargs("t_integrate=%f", t_integrate));
+      void'($value$plusargs("t_sample=%f", t_sample));
+      void'($value$plusargs("tau_in=%f", tau_in));
+      void'($value$plusargs("swing1=%f", swing1));
+      void'($value$plusargs("swing2=%f", swing2));
+      void'($value$plusargs("offset1=%f", offset1));
+      void'($value$plusargs("offset_cmp=%f", offset_cmp));
+      void'($value$plusargs("noise1=%f", noise1));
+      void'($value$plusargs("noise2=%f", noise2));
+      void'($value$plusargs("dout_delay=%f", dout_delay));
+    end else begin
+      void'($value$plusargs("dither=%f", noise1));
+    end
     void'($value$plusargs("reset_cycles=%d", reset_cycles));
-    void'($value$plusargs("seed=%d", seed));
+    if (LANE >= 0) begin
+      if (!$value$plusargs($sformatf("seed%0d=%%d", LANE), seed)) $fatal(1, "no +seed%0d", LANE);
+    end else begin
+      void'($value$plusargs("seed=%d", seed));
+    end
     noise_seed = seed;
 
-    // y[n+1] = (1 + 1/A) / (1 + 1/(beta A)) y[n] + (Cs/Cint) / (1 + 1/(beta A)) x[n],
-    // beta = Cint / (Cint + every capacitor at the virtual ground)
-    leak1 = (1.0 + 1.0/gain1) / (1.0 + 1.0/(beta1*gain1));
-    leak2 = (1.0 + 1.0/gain2) / (1.0 + 1.0/(beta2*gain2));
+    // y[n+1] = (1 + (1 + Cp/Cint)/A) / (1 + 1/(beta A)) y[n] + (Cs/Cint) / (1 + 1/(beta A)) x[n],
+    // beta = Cint / (Cint + every capacitor at the virtual ground), Cp the part that stays there
+    leak1 = (1.0 + (1.0 + cp1_cint1)/gain1) / (1.0 + 1.0/(beta1*gain1));
+    leak2 = (1.0 + (1.0 + cp2_cint2)/gain2) / (1.0 + 1.0/(beta2*gain2));
     k1  = cs1_cint1 / (1.0 + 1.0/(beta1*gain1));
     k2a = c2a_cint2 / (1.0 + 1.0/(beta2*gain2));
     k2b = c2b_cint2 / (1.0 + 1.0/(beta2*gain2));

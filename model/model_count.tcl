@@ -1,17 +1,18 @@
-# caudsm model self-test count with this sample's offsets
+# caudsm model self-test count on this sample's own block parameters
 
 source [file join [file dirname [info script]] blocks.tcl]
 
-# Offsets only: with the input shorted the count follows the offset, and the other block
-# parameters stay ideal to keep each sample's run short.
+# block parameters and offsets of this corner and sample
+set params [blocks::parameters 0]
 set figures [blocks::offset_figures]
 foreach key {int1_offset_mv cmp_offset_mv total_offset_mv} { puts "$key = [dict get $figures $key]" }
+dict set params offset1 [expr {[dict get $figures int1_offset_mv] * 1e-3}]
+dict set params offset_cmp [expr {[dict get $figures cmp_offset_mv] * 1e-3}]
+dict for {key value} $params { puts "$key = $value" }
+dict for {key value} $blocks::details { puts "$key = $value" }
 
 set seed [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "" ? $::env(SIGNOFF_SEED) : 1}]
-set params [dict create \
-    offset1 [expr {[dict get $figures int1_offset_mv] * 1e-3}] \
-    offset_cmp [expr {[dict get $figures cmp_offset_mv] * 1e-3}] \
-    seed $seed]
+dict set params seed $seed
 
 # the count as the controller shifts it out
 set output [blocks::run_model model/tb_count.sv $params {rtl/caudsm_selftest.sv}]

@@ -130,22 +130,28 @@ proc model_table {folder} {
     set parameters {
         gain1      1    V/V  {OTA1 DC gain}
         beta1      1    {}   {OTA1 feedback factor, integrating}
+        cp1_cint1  1    {}   {parasitic at int1's virtual ground over Cint1}
         tau1_ph2   1    ns   {OTA1 time constant, integrating}
         tau1_ph1   1    ns   {OTA1 time constant, sampling, int2 loading it}
         slew1      1    V/ns {OTA1 differential slew rate}
         swing1     1    V    {int1 output limit, differential}
         gain2      1    V/V  {OTA2 DC gain}
         beta2      1    {}   {OTA2 feedback factor, integrating}
+        cp2_cint2  1    {}   {parasitic at int2's virtual ground over Cint2}
         tau2_ph2   1    ns   {OTA2 time constant, integrating}
         slew2      1    V/ns {OTA2 differential slew rate}
         swing2     1    V    {int2 output limit, differential}
         tau_in     1    ns   {input source, switch and Cs1}
+        t_integrate 1   ns   {integrating phase, p2 and p2e on}
+        t_sample   1    ns   {sampling phase, p1 and p1e on}
+        vref       1    V    {DAC step on Cs1, differential}
+        dout_delay 1    ns   {clock rise to dout}
         noise1     1e6  uV   {int1 noise a sample, input-referred, rms (estimate from .noise and kT/C)}
         noise2     1e6  uV   {int2 noise a sample, referred to its y1 input, rms (estimate)}
         offset1    1e3  mV   {int1 offset, input-referred, no mismatch}
         offset_cmp 1e3  mV   {comparator threshold, no mismatch}
-        ideal_sqnr_db 1 dB   {ideal loop on the same tone and FFT}
-        sndr_db    1    dB   {model SNDR}
+        ideal_sqnr_db 1 dB   {ideal loop with a 0.1 uV dither, median of 16 seeds}
+        sndr_db    1    dB   {model SNDR, median of 16 seeds}
     }
 
     # Read each corner's printed figures

@@ -118,6 +118,21 @@ proc spectrum::measure {samples {bin 127} {fs 16e6} {band 250e3}} {
     measure_powers [powers $samples] [llength $samples] $bin $fs $band
 }
 
+# Median of a list of numbers, the mean of the middle two for an even count
+proc spectrum::median {values} {
+    if {[llength $values] == 0} { error "spectrum: no values for a median" }
+    foreach value $values {
+        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]
+                || [catch {expr {abs(double($value)) <= 1.7976931348623157e308}} finite] || !$finite} {
+            error "spectrum: '$value' is not a number"
+        }
+    }
+    set sorted [lsort -real $values]
+    set middle [expr {[llength $sorted] / 2}]
+    if {[llength $sorted] % 2} { return [lindex $sorted $middle] }
+    expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}
+}
+
 # Write frequency and level of every bin for a plot
 proc spectrum::write_levels {path powers n {fs 16e6}} {
     set channel [open $path w]

@@ -210,5 +210,24 @@ test command-line-fails {a broken input or call exits non-zero and prints no res
     set results
 } {1 1 1 1 1 1 1}
 
+# Median
+test median-known {odd and even counts, the even one the mean of the middle two} {
+    list [spectrum::median {54.1 53.3 55.6}] [spectrum::median {54.1 53.3 55.6 54.5}] [spectrum::median {7}] \
+        [spectrum::median {2 1}]
+} {54.1 54.3 7 1.5}
+
+test median-order {unequal values give the same median in either order} {
+    set values {53.56 54.91 55.02 53.98 54.40 55.37}
+    list [spectrum::median $values] [spectrum::median [lreverse $values]] [spectrum::median [lsort -real $values]]
+} {54.655 54.655 54.655}
+
+test median-bad {an empty list or a value that is not a number is refused} {
+    set results {}
+    foreach values {{} {54.1 x 55.0} {54.1 {} 55.0} {NaN} {54.1 Inf} {1e400}} {
+        lappend results [expr {[catch {spectrum::median $values} message] && [string match {spectrum: *} $message]}]
+    }
+    set results
+} {1 1 1 1 1 1}
+
 file delete -force [::tcltest::temporaryDirectory]
 cleanupTests

@@ -309,33 +309,72 @@ OTA1's NMOS side must be checked there.
 
 model/caudsm_model.sv is the loop of the architecture, clock by clock, in volts: the comparator
 decides at the clock rise on y2 less its threshold, int2 takes y1 in phase 1, and both integrators
-step at the clock fall. Each integrator has the finite-gain pole and coefficient of a delayed SC
-integrator, (1 + 1/A)/(1 + 1/(beta A)) and (Cs/Cint)/(1 + 1/(beta A)), a slew-then-exponential
-settling residue on its step, and a hard output limit. The input is sampled through the RC of the
-source, switch and Cs1, starting from the DAC level that phase 2 left on Cs1's bottom plate. The
-model benches run their block decks through signoff's header and netlist in each run
-(model/blocks.tcl), so every parameter is of that corner and sample:
+step at the clock fall. Each integrator is a delayed SC integrator with finite gain A, feedback
+factor beta and a parasitic Cp that stays at its virtual ground:
+
+y[n+1] = (1 + (1 + Cp/Cint)/A) / (1 + 1/(beta A)) y[n] + (Cs/Cint) / (1 + 1/(beta A)) x[n]
+
+with a slew-then-exponential settling residue on each step and a hard output limit. The input is
+sampled through the RC of the source, switch and Cs1, starting from the DAC level that phase 2
+left on Cs1's bottom plate. The model benches run their block decks through signoff's header and
+netlist in each run (model/blocks.tcl), so every parameter is of that corner and mismatch sample:
 
 | parameter | deck | how |
 |---|---|---|
-| gain1, gain2 | model_blocks.sp | open-loop gain at 100 Hz, from the virtual grounds to the OTA outputs |
-| beta1, beta2 | model_blocks.sp | Middlebrook loop gain at 10 kHz over the open-loop gain |
+| gain1, gain2 | model_blocks.sp | open-loop gain at 1 kHz, from the virtual grounds to the OTA outputs, phase 2 |
+| beta1, beta2 | model_blocks.sp | Middlebrook loop gain at 10 kHz over the open-loop gain, phase 2 |
+| cp1_cint1, cp2_cint2 | model_blocks.sp | 1/beta - 1 of the same measure in phase 1, where only Cint and Cp stand at the virtual ground |
 | tau1_ph2, tau1_ph1, tau2_ph2 | model_blocks.sp | 1/(2 pi f), f the loop's crossover on that phase |
 | tau_in | model_blocks.sp | source, switch and Cs1 seen from vinp's source at 10 MHz, phase 1 |
-| noise1, noise2 | model_blocks.sp | `.noise` at each OTA output in phase 2 (1 MHz to 10 GHz), times (1 - beta) Cint/Cs, plus 2kT/Cs1 |
+| noise1, noise2 | model_blocks.sp | `.noise` at each OTA output in phase 2 (1 MHz to 10 GHz) with each device's part, referred as below, plus kT/C |
 | slew1, slew2 | ota_char.sp | tail current over the load that tau = C/(beta gm) gives |
-| swing1, swing2 | model_range.sp | open-loop output at 6 mV overdrive, the smaller polarity |
+| swing1, swing2 | model_range.sp | open-loop output 6 mV past the OTA's own offset, the smaller polarity |
+| t_integrate, t_sample | model/timing.sp | p2e falling less the later of p2 and p2e rising (p1 and p1e for sampling), at half the supply, from the clock generator |
+| vref | model/timing.sp | half the difference of Cs1's bottom plates as p2e falls, after a decision of 1 and one of 0 |
+| dout_delay | model/timing.sp | clock rise to dout at half the supply, the later of its rising and falling edge |
 | offset1, offset_cmp | offset.sp | int1 drift with the input shorted, comparator ramp |
 | capacitor ratios | the netlist | MIM area between the nets of Cs1, Cint1, C2a, C2b, Cint2 |
 
-The settling time of each phase is left at 27 ns, the shortest phase that the architecture's
-timing budget allows; the clock generator's non-overlap at the crossed corners leaves 29.4 to 30.4 ns.
+model/timing.sp runs the clock generator, comparator and DAC for three cycles, with MIM
+capacitors of Cs1's and C2b's netlist area on the DAC and the top cell's wire loads on the clock,
+decision and DAC lines. The integrators' switch gates are left off the phase lines: with both
+integrators on them the operating point needed source stepping and the deck took 340 s at tt
+instead of 6 s. Every analysis in model_blocks.sp solves its own operating point, which needs gmin
+stepping on this fixture, so both loops are probed in one run for each injection, and the sweeps
+take 10 points a decade.
 
 The noise is an estimate from `.noise`, because ngspice's devices are silent in transient. The
-OTA's noise stored on the capacitors at the virtual ground at the end of phase 2 is (1 - beta) of
-its output noise, which referred to the input through Cs/Cint gives 0.61 mV at tt, and kT/C of
-Cs1 on both sides adds 0.29 mV (0.67 mV rms a sample in all). Flicker noise is left out: the
-analysis starts at 1 MHz, because below it the fixture's 1 Gohm operating-point paths dominate.
+referral follows the charge. When phase 2 ends, the virtual ground carries the noise v_x, the
+sampling capacitors leave with the charge Cs v_x, and that charge is what the integrator keeps
+in error. Referred to the input through Cs it is v_x itself. For the OTA's own devices (and the
+bias cell's) v_x is beta times their part of the closed-loop output noise. Switches, DAC and
+references stand in series with Cs, reach the output through Cs/Cint, and refer back through
+Cint/Cs. Phase 1 adds kT/C on each side of Cs1, and for int2 on C2a and C2b. int2's charge is
+referred to its y1 input through C2a, so its OTA part is multiplied by (C2a + C2b)/C2a. model_blocks.sp
+prints every device's part, blocks.tcl sorts the integrators' transistors by whether their gate
+is a clock phase, and it stops if the parts do not add up to the total within 1 %.
+
+At tt (run after2/sndr of this change, no mismatch, extracted int1):
+
+| | int1, input-referred (uV) | int2, referred to y1 (uV) |
+|---|---|---|
+| OTA and bias, at the output | 357 | 532 |
+| switches, DAC, references, at the output | 82 | 163 |
+| OTA part, times beta (and (C2a + C2b)/C2a) | 209 | 384 |
+| series part, times Cint/Cs | 330 | 326 |
+| kT/C | 288 | 353 |
+| noise per sample | 485 | 615 |
+
+The earlier referral multiplied the whole output noise by (1 - beta) Cint/Cs, which is beta only
+when no parasitic stands at the virtual ground, and read 672 uV for int1. Flicker noise is left
+out: the analysis starts at 1 MHz, because below it the fixture's 1 Gohm operating-point paths
+dominate. int1's phase-1 output noise that C2a samples is also left out.
+
+The other figures at tt from the same run: Cp is 0.38 Cint1 (152 fF, against the 94 fF input
+capacitance that ota_char.sp reads, the rest being wiring and switch junctions of the
+extraction) and 0.27 Cint2 (54 fF). The integrating phase lasts 29.4 ns and the sampling phase
+29.7 ns, not the 27 ns that the model assumed. The DAC step on Cs1 reads 0.8999 V, and dout
+follows the clock rise by 2.77 ns (fall) and 2.69 ns (rise), against the 8 ns assumed.
 
 Two slips were found on the way, both in the first tt run of model_sndr. The feedback factor was
 first read at 100 Hz and came out 0.93, because the 1 Gohm paths, not Cint, feed back there; at
@@ -343,23 +382,33 @@ first read at 100 Hz and came out 0.93, because the 1 Gohm paths, not Cint, feed
 rate was scaled by 1e-9 twice, so the model never settled and gave 26.8 dB; with the units mended
 it gave 54.0 dB at tt against the ideal loop's 55.2 dB.
 
+When model_count first ran model_range.sp on mismatch samples, sample 2 at tt read an int1 limit
+of -0.96 V: the deck drove the virtual grounds 6 mV apart about vcmi, and OTA1's own offset in
+that sample is -6.75 mV, so the output never changed side. The deck now finds each OTA's offset
+first, with the virtual grounds following a twentieth of the output, and drives them 6 mV past it.
+The nominal limits did not change (1.188 V), and sample 2 reads 1.190 V.
+
 ## Self-test count on the model
 
-model_count runs the offset deck for its corner and sample, and the model with those two offsets
-and every other parameter ideal, through the controller's own count (model/tb_count.sv with
-rtl/caudsm_selftest.sv). The other parameters were left out to keep each of the 32 runs near a
-minute. To check that they don't move the count, the model was run by hand with the tt block
-parameters of a model_agree run and five noise seeds, at the offsets of three samples and at
-30 mV: the counts moved by at most one (511 against 511 and 512, 506 against 506 and 507, 513
-against 513, 529 against 529).
+model_count runs every block deck of its corner and sample (model_blocks.sp, model_range.sp,
+ota_char.sp, model/timing.sp and the offset deck) and the model with all of those parameters,
+through the controller's own count (model/tb_count.sv with rtl/caudsm_selftest.sv). It also
+prints the offsets for the offset_total row, so the mismatch runs of the offset deck are not made
+twice. At tt with two mismatch samples (run after2/count2) the counts read 513 and 511, against
+513 and 510 with the offsets alone (run before/count2, on commit 7cca312).
+
+The block decks add about 37 s of CPU to each model_count run at tt (133 s against 97 s, the mean
+of two samples run one at a time, with one other simulation on the machine): model_blocks.sp
+15 s, ota_char.sp 8.5 s, model_range.sp 6 s and model/timing.sp 5.5 s, the offset deck staying
+the largest part at about 95 s. Two thirds of model_blocks.sp is the operating point that each of
+its seven analyses solves again with gmin stepping. Over the 64 runs of the spec check and the
+input-finger fault this is about 40 CPU-minutes more. model_sndr went from 120 s to 245 s at tt,
+of which the 32 model lanes take about 50 s in Icarus and their 32 FFTs about 33 s.
 
 With the input shorted the ideal loop idles in 1001, but not from every state: after a stretch
 with a nonzero input it can settle into a longer pattern (for example 010101010011), and a right
 window then reads 511 or 513. The controller's bench restarts the model from a fresh enable for
 its 512 case.
-
-The offset deck is run only by model_count now, which also prints its offsets for the
-offset_total row, so the 32 mismatch runs are not made twice.
 
 The first CI run with the planted input-finger fault showed that the offset deck could not read
 offsets above about 60 mV: it checked that y1 swung evenly about zero, and an offset's drift since
@@ -375,24 +424,34 @@ model_sndr drives the model with a -6 dBFS tone at bin 127 of a 2^15-point FFT (
 differential), skips 256 cycles after the reset, and measures 32768 output bits with a Hann window
 (scripts/spectrum.tcl): signal in the tone's bin and two either side, noise and distortion in
 every other bin from 2 to 512 (250 kHz). The tone and window were chosen before the first result
-and are the same at every corner. The ideal loop (the model with its default parameters) gives
-55.15 dB on this tone and FFT, so the 56 dB row is out of reach for this loop at OSR 32 whatever
-the circuit does. The three attempts below were run at ss_hot (54.26 dB in the first run of the
-model bench there, commit 606ee08 plus the model bench fixes; tt read 54.03 dB), with that run's
-block parameters copied into the model by hand and eight noise seeds each:
+and are the same at every corner.
 
-| attempt | what changed | SNDR over 8 seeds (dB) | median (dB) |
+One noise seed is not a figure: over 32 seeds at tt the model gave 53.3 to 55.6 dB (standard
+deviation 0.49 dB). The bench therefore runs 16 seeds, 16 s + 1 to 16 s + 16 for the run's seed s
+(SIGNOFF_SEED), in one Icarus run, and prints their median as sndr_db (spectrum::median, the
+mean of the middle two). Beside it, ideal_sqnr_db is the median of the ideal loop on the same 16
+seeds with a 0.1 uV input-referred dither, which keeps each seed's quantisation pattern apart.
+The spectrum files for the plots are those of the seed nearest each median.
+
+The three attempts below are the 16-seed median at tt with the block parameters of run after2/sndr
+(the charge-referred noise above), set into the model by hand:
+
+| attempt | what changed | SNDR over 16 seeds (dB) | median (dB) |
 |---|---|---|---|
-| 1 | nothing: the circuit as built | 53.89 to 55.37 | 54.32 |
-| 2 | thermal noise power halved, as Cs1, Cint1 and OTA1's current doubled would give at the same tau | 54.40 to 55.27 | 55.08 |
-| 3 | no noise at all, gain, settling, range and offsets kept | 55.11 | 55.11 |
+| 1 | nothing: the circuit as built | 54.15 to 55.30 | 54.74 |
+| 2 | thermal noise power halved, as Cs1, Cint1 and OTA1's current doubled would give at the same tau | 54.12 to 55.75 | 54.96 |
+| 3 | no noise, only the ideal loop's 0.1 uV dither, gain, leak, settling, range, timing and offsets kept | 54.06 to 55.00 | 54.68 |
+| | the ideal loop with its 0.1 uV dither | 54.47 to 55.95 | 55.16 |
 
-Attempt 2 was evaluated on the model only and not built: it would double int1's capacitor area
-and OTA1's current for 0.8 dB, and attempt 3 shows that even a noiseless circuit stays at the
-ideal loop's 55.1 dB. The spread over seeds (up to 1.5 dB) is the noise acting as dither on the
-1-bit loop's quantisation pattern, and it also lets a single run land above the ideal figure
-(ss_cold read 55.39 dB). The row stays pending with its best figure; the 60 dB stretch row is
-further out still.
+Without any noise or dither, attempt 3 reads 54.43 dB on every seed, because each seed then
+gives the same pattern. The earlier record of attempt 2 (+0.76 dB from halved noise, eight seeds
+at ss_hot) was seed scatter: about +0.17 dB was to be expected from the noise power alone, and
+the 16-seed medians move by +0.22 dB. Attempt 2 was evaluated on the model only and not built: it
+would double int1's capacitor area and OTA1's current for 0.2 dB. Attempt 3 shows that the
+thermal noise is not what keeps the circuit 0.4 dB below the ideal loop, and neither reaches
+56 dB. The row stays pending with its best figure; the 60 dB stretch row is further out still.
+The attempts ran outside signoff (Icarus with the 16-lane testbench, the parameters copied from
+the run's log, seeds 17 to 32 as for SIGNOFF_SEED = 1).
 
 ## Self-test controller
 
