@@ -354,7 +354,7 @@ referred to its y1 input through C2a, so its OTA part is multiplied by (C2a + C2
 prints every device's part, blocks.tcl sorts the integrators' transistors by whether their gate
 is a clock phase, and it stops if the parts do not add up to the total within 1 %.
 
-At tt (run after2/sndr of this change, no mismatch, extracted int1):
+At tt (model_sndr on commit 1d06c66, no mismatch, extracted int1):
 
 | | int1, input-referred (uV) | int2, referred to y1 (uV) |
 |---|---|---|
@@ -394,8 +394,8 @@ model_count runs every block deck of its corner and sample (model_blocks.sp, mod
 ota_char.sp, model/timing.sp and the offset deck) and the model with all of those parameters,
 through the controller's own count (model/tb_count.sv with rtl/caudsm_selftest.sv). It also
 prints the offsets for the offset_total row, so the mismatch runs of the offset deck are not made
-twice. At tt with two mismatch samples (run after2/count2) the counts read 513 and 511, against
-513 and 510 with the offsets alone (run before/count2, on commit 7cca312).
+twice. At tt with two mismatch samples (model_count on commit 1d06c66) the counts read 513 and 511, against
+513 and 510 with the offsets alone (model_count on commit 7cca312).
 
 The block decks add about 37 s of CPU to each model_count run at tt (133 s against 97 s, the mean
 of two samples run one at a time, with one other simulation on the machine): model_blocks.sp
@@ -433,7 +433,7 @@ mean of the middle two). Beside it, ideal_sqnr_db is the median of the ideal loo
 seeds with a 0.1 uV input-referred dither, which keeps each seed's quantisation pattern apart.
 The spectrum files for the plots are those of the seed nearest each median.
 
-The three attempts below are the 16-seed median at tt with the block parameters of run after2/sndr
+The three attempts below are the 16-seed median at tt with the block parameters of that tt run
 (the charge-referred noise above), set into the model by hand:
 
 | attempt | what changed | SNDR over 16 seeds (dB) | median (dB) |
