@@ -433,8 +433,8 @@ mean of the middle two). Beside it, ideal_sqnr_db is the median of the ideal loo
 seeds with a 0.1 uV input-referred dither, which keeps each seed's quantisation pattern apart.
 The spectrum files for the plots are those of the seed nearest each median.
 
-The three attempts below are the 16-seed median at tt with the block parameters of the model_sndr run at tt on commit 1d06c66
-(the charge-referred noise above), set into the model by hand:
+The three attempts below are the 16-seed median at tt with the block parameters of the model_sndr
+run at tt on commit 1d06c66 (the charge-referred noise above), set into the model by hand:
 
 | attempt | what changed | SNDR over 16 seeds (dB) | median (dB) |
 |---|---|---|---|
