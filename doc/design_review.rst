@@ -45,41 +45,47 @@ in the README's results table or in the design notes.
        vcmi and the CMFB node at the bias replica's vbcm, so both capacitor pairs start charged
        right. The counter sits in the clock generator and clears while en is low. vbcm comes from
        a replica of an OTA output branch.
-     - The startup bench at every corner (met, 12.5 mV worst); the own bench with the clock
-       starting 0.5 us after en (``make review-startup``), still 23 mV at ff_cold (design notes).
+     - The startup bench at every corner (locked rows int1_startup and int2_startup), the own
+       rows startup_late_clock and startup_late_clock_int2 (clock starting 0.5 us after en), and
+       the own mismatch rows of R16, all in the README's results table.
    * - 4
      - A short cascode, meant as the circuit fault that moves a model figure, moves none at OSR 32.
      - The fault check would prove nothing
      - The model-moving fault is an OTA1 input device with fewer fingers than its twin; the short
        cascode is caught by the gain rows.
-     - Not built yet: the input-finger fault comes with the model (listed as pending). The short
-       cascode (0.3 um, drawn in the schematic and the layout alike) fails ota1_ph1_gain.
+     - signoff's fault check: the input-finger fault (tests/faults/input_fingers.patch, OTA1's
+       pair drawn B B B A in the layout and the schematic) fails selftest_count at every corner,
+       and the short cascode (0.3 um, drawn in the schematic and the layout alike) fails
+       ota1_ph1_gain.
    * - 5
      - With the input shorted the loop idles in the pattern 1001, so a counter enabled a cycle
        late still reads 512.
      - The logic fault would pass its bench
      - The self-checking bench drives dout itself with ones at the window's edges and checks the
        1056-cycle st_short pulse.
-     - Not built yet: the controller and its bench are pending.
+     - ctrl_bench (benches/ctrl_bench_tb.sv), whose directed cases catch the planted
+       late-counter fault (tests/faults/late_counter.patch) in signoff's fault check.
    * - 6
      - Gate delays spread 2.3 to 3 times from ff_cold to ss_cold, so fixed non-overlap and
        clock-to-dout budgets fail at one end.
      - Degrades margin
      - Non-overlap of 0.8 to 3.0 ns at every corner, dout valid 8 ns after the clock rise.
-     - The timing bench at ff_cold and ss_cold (``make review-timing``): non-overlap 0.86 to
-       1.87 ns, clock to dout 4.55 ns at worst.
+     - The timing bench at ff_cold and ss_cold (``make review-timing``) and at the crossed
+       corners (``make review-crossed``), recorded in the design notes. The non-overlap with the
+       real switch loads is taken up again when the clock generator is drawn.
    * - 7
      - The swing budget was set at ss_cold only, but PMOS saturation voltages grow with
        temperature, so at ss_hot the gain sags at the y1 peaks.
      - Degrades margin
      - A swing of 0.35 V a side with every device saturated at both ss_hot and ss_cold. The
-       first cut reaches 0.32 V at ss_hot (see the design notes); closing it is corner work.
-     - The OTA1 swing bench at ss_hot and ss_cold (``make review-swing``).
+       first cut reached 0.32 V at ss_hot; the fix is row 11.
+     - The own rows ota1_swing_high and ota1_swing_low at every corner (swing bench).
    * - 8
      - The CI budget counted four long transients where signoff makes nine, plus the model runs.
      - Degrades margin
-     - Per-bench CPU budgets, with a 2-core CI time recorded.
-     - The recorded 2-core time in the design notes.
+     - Per-bench CPU budgets. The whole-modulator transients were made faster (R26), and CI's
+       wall time and CPU time are recorded in the README for each landing.
+     - The README's CI figures and the design notes' section on transient CPU time.
    * - 9
      - The settling error had no defined final value. Taking it at the end of the real phase
        halves the error, and taking it from the ideal Cs1/Cint1 step adds static gain and
