@@ -5,17 +5,24 @@
 module ctrl_bench_tb;
 
   localparam real PERIOD_NS     = 62.5;
-  localparam real DOUT_DELAY_NS = 8.0;
   localparam real PROBE_NS      = 20.0;
   localparam int  SETTLE_CYCLES = 32;
   localparam int  COUNT_CYCLES  = 1024;
   localparam int  COUNT_BITS    = 11;
 
-  // Cycles are numbered from the rise that takes st_start (cycle 0). Rise n takes the decision
-  // made at rise n - 1, so the counted rises are 33 to 1056 and the frame starts in cycle 1056.
-  localparam int FIRST_COUNTED   = SETTLE_CYCLES + 1;
-  localparam int LAST_COUNTED    = SETTLE_CYCLES + COUNT_CYCLES;
-  localparam int FRAME_START     = LAST_COUNTED;
+  // dout is unknown from the earliest to the latest clock-to-dout after each rise, as the
+  // controller's constraints give them
+  localparam real DOUT_MIN_NS = 1.9;
+  localparam real DOUT_MAX_NS = 4.4;
+
+  // skew of the controller's clock or of dout against the modulator's clock, in the skew cases
+  localparam real SKEW_NS = 10.0;
+
+  // Cycles are numbered from the rise that takes st_start (cycle 0), and decision n is the one
+  // launched at rise n. The counted decisions are 32 to 1055 and the frame starts in cycle 1056.
+  localparam int FIRST_COUNTED   = SETTLE_CYCLES;
+  localparam int LAST_COUNTED    = SETTLE_CYCLES + COUNT_CYCLES - 1;
+  localparam int FRAME_START     = SETTLE_CYCLES + COUNT_CYCLES;
   localparam int DONE_CYCLE      = FRAME_START + COUNT_BITS + 1;
   localparam int RUN_CYCLES      = DONE_CYCLE + 4;
   localparam int WATCHDOG_CYCLES = 20000;
@@ -24,6 +31,9 @@ module ctrl_bench_tb;
   typedef enum {EXACTLY_512, NEAR_512, OFF_512} model_expectation_t;
 
   logic clk = 1'b0;
+  logic controller_clk = 1'b0;
+  real  clock_lag_ns = 0.0;
+  real  dout_lag_ns = 0.0;
   logic rst_n = 1'b0;
   logic en = 1'b0;
   logic st_start = 1'b0;
@@ -35,7 +45,7 @@ module ctrl_bench_tb;
   real  vin = 0.0;
 
   caudsm_selftest dut (
-    .clk(clk), .rst_n(rst_n), .st_start(st_start), .dout(dout),
+    .clk(controller_clk), .rst_n(rst_n), .st_start(st_start), .dout(dout),
     .st_short(st_short), .st_sdo(st_sdo), .st_busy(st_busy), .st_done(st_done)
   );
 
@@ -44,6 +54,10 @@ module ctrl_bench_tb;
   assign dout = use_model ? model_dout : bench_dout;
 
   always #(PERIOD_NS / 2.0) clk = ~clk;
+
+  // The controller's clock follows the modulator's after clock_lag_ns. Change the lag only in the
+  // middle of a phase, when no edge is on its way.
+  always @(clk) controller_clk <= #(clock_lag_ns) clk;
 
   // per-cycle record of one self-test
   bit   pattern     [0:RUN_CYCLES];
@@ -69,9 +83,9 @@ module ctrl_bench_tb;
   int short_moves_high = 0;
   int sdo_moves_low = 0;
 
-  // watch the edges of st_short and st_sdo
-  always @(st_short) if (watching && clk !== 1'b0) short_moves_high++;
-  always @(st_sdo) if (watching && clk !== 1'b1) sdo_moves_low++;
+  // watch the edges of st_short and st_sdo against the controller's clock
+  always @(st_short) if (watching && controller_clk !== 1'b0) short_moves_high++;
+  always @(st_sdo) if (watching && controller_clk !== 1'b1) sdo_moves_low++;
 
   initial begin
     repeat (WATCHDOG_CYCLES) @(posedge clk);
@@ -91,9 +105,11 @@ module ctrl_bench_tb;
   endfunction
 
   // Run one self-test from a start request and check every output against the bench's own
-  // timeline. from_model selects the model's dout, else the pattern drives it.
+  // timeline. from_model selects the model's dout, else the pattern drives it. clock_lag delays
+  // the controller's clock and dout_lag the pattern's decisions.
   task automatic run_selftest(input string name, input bit from_model,
-                              input model_expectation_t model_expectation = EXACTLY_512);
+                              input model_expectation_t model_expectation = EXACTLY_512,
+                              input real clock_lag = 0.0, input real dout_lag = 0.0);
     logic before_busy, before_done, before_short, before_sdo;
     int   expected, own, shifted, first_high, last_high, high_halves, wrong, unstable;
     bit   ok;
@@ -103,11 +119,13 @@ module ctrl_bench_tb;
     // request the start in phase 2 of the cycle before
     @(negedge clk);
     #(PROBE_NS);
+    clock_lag_ns = clock_lag;
+    dout_lag_ns  = dout_lag;
     before_busy  = st_busy;
     before_done  = st_done;
     before_short = st_short;
     before_sdo   = st_sdo;
-    bench_dout   = pattern[0];
+    bench_dout   = 1'b0;
     st_start     = 1'b1;
     short_moves_high = 0;
     sdo_moves_low    = 0;
@@ -115,16 +133,21 @@ module ctrl_bench_tb;
 
     for (int n = 0; n <= RUN_CYCLES; n++) begin
       @(posedge clk);
-      taken[n] = dout;
-      #(DOUT_DELAY_NS);
-      st_start   = (n < RUN_CYCLES) ? start_extra[n + 1] : 1'b0;
-      bench_dout = (n < RUN_CYCLES) ? pattern[n + 1] : 1'b0;
-      #(PROBE_NS - DOUT_DELAY_NS);
+
+      // launch decision n
+      #(dout_lag_ns + DOUT_MIN_NS);
+      bench_dout = 1'bx;
+      #(DOUT_MAX_NS - DOUT_MIN_NS);
+      bench_dout = pattern[n];
+      #(PROBE_NS - dout_lag_ns - DOUT_MAX_NS);
+
+      st_start      = (n < RUN_CYCLES) ? start_extra[n + 1] : 1'b0;
       short_high[n] = st_short;
       busy_high[n]  = st_busy;
       done_high[n]  = st_done;
       sdo_high[n]   = st_sdo;
       @(negedge clk);
+      taken[n] = dout;
       #(PROBE_NS);
       short_low[n] = st_short;
       busy_low[n]  = st_busy;
@@ -132,6 +155,8 @@ module ctrl_bench_tb;
       sdo_low[n]   = st_sdo;
     end
     watching = 1'b0;
+    clock_lag_ns = 0.0;
+    dout_lag_ns = 0.0;
 
     // count the window on the bench's own timeline
     expected = 0;
@@ -156,11 +181,11 @@ module ctrl_bench_tb;
         high_halves++;
       end else if (level !== 1'b0) wrong++;
     end
-    ok = before_short === 1'b0 && wrong == 0 && first_high == 1 && last_high == 2 * LAST_COUNTED
-         && high_halves == 2 * LAST_COUNTED;
+    ok = before_short === 1'b0 && wrong == 0 && first_high == 1 && last_high == 2 * FRAME_START
+         && high_halves == 2 * FRAME_START;
     check(ok, {name, " st_short"}, $sformatf(
       "high for %0d cycles, half-cycles %0d to %0d (expected %0d cycles, 1 to %0d), %0d unknown samples",
-      high_halves / 2, first_high, last_high, LAST_COUNTED, 2 * LAST_COUNTED, wrong));
+      high_halves / 2, first_high, last_high, FRAME_START, 2 * FRAME_START, wrong));
     check(short_moves_high == 0, {name, " st_short phase"},
       $sformatf("%0d changes while clk was high", short_moves_high));
 
@@ -206,7 +231,7 @@ module ctrl_bench_tb;
     else begin
       wrong = 0;
       for (int n = 0; n <= RUN_CYCLES; n++) if (taken[n] !== pattern[n]) wrong++;
-      check(wrong == 0, {name, " drive"}, $sformatf("%0d rises took a dout other than the pattern", wrong));
+      check(wrong == 0, {name, " drive"}, $sformatf("%0d falls saw a dout other than the pattern", wrong));
     end
     done_before = 1'b1;
   endtask
@@ -218,9 +243,19 @@ module ctrl_bench_tb;
     end
   endtask
 
-  task automatic directed(input string name);
+  task automatic directed(input string name, input real clock_lag = 0.0, input real dout_lag = 0.0);
     $display("case %s", name);
-    run_selftest(name, 1'b0);
+    run_selftest(name, 1'b0, EXACTLY_512, clock_lag, dout_lag);
+  endtask
+
+  // ones at both ends of the window and none just outside it, random in between
+  task automatic edge_pattern();
+    clear_pattern();
+    foreach (pattern[n]) pattern[n] = $random(random_seed);
+    pattern[FIRST_COUNTED - 1] = 1'b0;
+    pattern[FIRST_COUNTED] = 1'b1;
+    pattern[LAST_COUNTED] = 1'b1;
+    pattern[LAST_COUNTED + 1] = 1'b0;
   endtask
 
   // Restart the model from a fresh enable with vin at 0 V. From that state the shorted loop idles
@@ -281,11 +316,19 @@ module ctrl_bench_tb;
       foreach (pattern[n]) pattern[n] = $random(random_seed);
       start_extra[1] = 1'b1;
       start_extra[SETTLE_CYCLES] = 1'b1;
-      start_extra[FIRST_COUNTED + 500] = 1'b1;
-      start_extra[LAST_COUNTED] = 1'b1;
+      start_extra[SETTLE_CYCLES + 501] = 1'b1;
+      start_extra[FRAME_START] = 1'b1;
       start_extra[FRAME_START + 5] = 1'b1;
       start_extra[DONE_CYCLE - 1] = 1'b1;
       directed("start_while_busy");
+
+      // Skew the controller's clock late, so that each new decision arrives before its rise, then
+      // dout late by as much. The falling-edge capture must count the same decisions in both.
+      edge_pattern();
+      directed("clock_late", SKEW_NS, 0.0);
+
+      edge_pattern();
+      directed("dout_late", 0.0, SKEW_NS);
     end
 
     // model from a fresh enable: 512 ones, or another count with an offset

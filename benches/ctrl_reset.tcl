@@ -21,6 +21,9 @@ while {[gets $pipe line] >= 0} {
         incr checks
     } elseif {[regexp {^FAIL held in reset: } $line]} {
         incr wrong
+    } elseif {[regexp {^FAIL frame after the resets: start bit ([01xz])/1, count (\S+)/(\d+) \(seen/expected\)$} $line]} {
+        incr checks
+        incr wrong
     } elseif {[regexp {^FAIL } $line]} {
         incr checks
         set seen [regexp -all {st_\w+ ([01xz])/([01])} $line]

@@ -12,6 +12,8 @@ module ctrl_reset_tb;
   localparam int  FRAME_START     = SETTLE_CYCLES + COUNT_CYCLES;
   localparam int  DONE_CYCLE      = FRAME_START + COUNT_BITS + 1;
   localparam int  RELEASE_CYCLES  = 4;
+  localparam real DOUT_MIN_NS     = 1.9;
+  localparam real DOUT_MAX_NS     = 4.4;
   localparam int  WATCHDOG_CYCLES = 10000;
 
   logic clk = 1'b0;
@@ -126,6 +128,27 @@ module ctrl_reset_tb;
     end
   endtask
 
+  // Run the self-test started by start_and_wait(0) to its end, with every decision a one launched
+  // after the rise as the comparator's, and read the frame from st_sdo at the falling edges.
+  task automatic expect_full_count(input string when);
+    logic [COUNT_BITS:0] frame;
+    bit ok;
+    for (int n = 1; n < DONE_CYCLE; n++) begin
+      @(posedge clk);
+      #(DOUT_MIN_NS);
+      dout = 1'bx;
+      #(DOUT_MAX_NS - DOUT_MIN_NS);
+      dout = 1'b1;
+      @(negedge clk);
+      if (n >= FRAME_START) frame[COUNT_BITS - (n - FRAME_START)] = st_sdo;
+    end
+    checks++;
+    ok = frame[COUNT_BITS] === 1'b1 && frame[COUNT_BITS-1:0] === 11'(COUNT_CYCLES);
+    if (!ok) wrong_outputs++;
+    $display("%s %s: start bit %b/1, count %0d/%0d (seen/expected)", ok ? "PASS" : "FAIL", when,
+             frame[COUNT_BITS], frame[COUNT_BITS-1:0], COUNT_CYCLES);
+  endtask
+
   initial begin
     // power-up: inputs and rst_n unknown until reset is asserted
     repeat (2) @(posedge clk);
@@ -175,6 +198,7 @@ module ctrl_reset_tb;
     @(negedge clk);
     #(PROBE_NS);
     expect_outputs("start after reset, phase 2 of cycle 0", 1'b1, 1'b0, 1'b1, 1'b0);
+    expect_full_count("frame after the resets");
 
     $display("reset test finished: %0d checks, %0d wrong outputs", checks, wrong_outputs);
     $finish(0);

@@ -1,6 +1,9 @@
 // caudsm self-test controller
 
-module caudsm_selftest (
+module caudsm_selftest #(
+  parameter int SETTLE_CYCLES = 32,
+  parameter int COUNT_CYCLES  = 1024
+) (
   input  logic clk,
   input  logic rst_n,
   input  logic st_start,
@@ -11,9 +14,7 @@ module caudsm_selftest (
   output logic st_done
 );
 
-  localparam int SETTLE_CYCLES = 32;
-  localparam int COUNT_CYCLES  = 1024;
-  localparam int COUNT_BITS    = 11;
+  localparam int COUNT_BITS = 11;
 
   typedef enum logic [2:0] {IDLE, SETTLE, COUNT, SHIFT, DONE} state_t;
 
@@ -22,6 +23,15 @@ module caudsm_selftest (
   logic [COUNT_BITS-1:0]   ones;
   logic [COUNT_BITS:0]     shift_reg;
   logic                    short_request;
+  logic                    decision;
+
+  // Take dout on the falling edge. The comparator changes dout just after the rise and its latch
+  // holds it through phase 2, so the fall lies in the middle of the valid window; a rise sample
+  // would race the new decision.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) decision <= 1'b0;
+    else        decision <= dout;
+  end
 
   // sequence: settle, count, shift
   always_ff @(posedge clk or negedge rst_n) begin
@@ -41,6 +51,7 @@ module caudsm_selftest (
         end
 
         SETTLE: begin
+          ones  <= '0;
           cycle <= cycle + 1'b1;
           if (cycle == 11'(SETTLE_CYCLES - 1)) begin
             state <= COUNT;
@@ -49,12 +60,12 @@ module caudsm_selftest (
         end
 
         COUNT: begin
-          ones  <= ones + dout;
+          ones  <= ones + decision;
           cycle <= cycle + 1'b1;
           if (cycle == 11'(COUNT_CYCLES - 1)) begin
             state     <= SHIFT;
             cycle     <= '0;
-            shift_reg <= {1'b1, ones + dout};
+            shift_reg <= {1'b1, ones + decision};
           end
         end
 
@@ -82,5 +93,9 @@ module caudsm_selftest (
   assign st_sdo  = (state == SHIFT) && shift_reg[COUNT_BITS];
   assign st_busy = (state != IDLE) && (state != DONE);
   assign st_done = (state == DONE);
+
+  // check the window against the counters' widths
+  if (SETTLE_CYCLES < 1 || SETTLE_CYCLES > 2047 || COUNT_CYCLES < 1 || COUNT_CYCLES > 2047)
+    $error("caudsm_selftest: SETTLE_CYCLES and COUNT_CYCLES must lie in 1 to 2047");
 
 endmodule
