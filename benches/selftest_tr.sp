@@ -1,4 +1,6 @@
 caudsm self-test path on transistors: the controller shorts a +0.30 V differential input
+
+* start request from phase 2 of cycle 11 for one period
 .param vin_diff=0.30 tclk0=0 ten=100n trst=50n tstart=843.75n
 .include selftest_fixture.spice
 

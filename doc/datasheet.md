@@ -31,7 +31,7 @@ comes from its extracted layout.
 | clk | in | 16 MHz, 50 % | phase 1 while high, phase 2 while low |
 | en | in | logic | low: bias off; after it rises, 12 cycles of common-mode reset |
 | st_short | in | logic | high: the first integrator samples vcm instead of the input |
-| dout | out | logic | the comparator's decision, valid 8 ns after the clock rises |
+| dout | out | logic | the comparator's decision, changed 1.9 to 4.4 ns after the clock rises and held until the next rise |
 | vdda, vssa, vddd, vssd | supply | 1.62 to 1.98 V | analog and digital supplies |
 
 The self-test controller, `caudsm_selftest`, is synthesisable logic that you place beside the
@@ -42,9 +42,9 @@ modulator:
 | clk | in | the modulator's clock |
 | rst_n | in | asynchronous reset, active low |
 | st_start | in | starts a self-test, taken at a clock rise while idle or done |
-| dout | in | the modulator's dout |
+| dout | in | the modulator's dout, taken on the falling clock edge |
 | st_short | out | to the modulator's st_short pin, changed on the falling clock edge |
-| st_sdo | out | start bit, then the 11-bit count MSB first, one bit a cycle |
+| st_sdo | out | start bit, then the 11-bit count MSB first, one bit a cycle, changed after the clock rise |
 | st_busy | out | high from the start request until the last bit is shifted |
 | st_done | out | high after the count has been shifted, until the next start |
 
@@ -67,15 +67,31 @@ outside CI, and their results are in the design notes.
 
 Hold en low while the supplies and the bias current settle. After en rises, the clock generator
 holds both integrators in a common-mode reset for 12 clock cycles, then the loop runs. dout is the
-decision taken at each clock rise and is valid 8 ns later. The ones density of dout follows the
+decision taken at each clock rise. It changes 1.9 to 4.4 ns after the rise of the clk pin and holds
+through phase 2 until the next rise (timing bench at the four corners, schematic cells), so the
+logic that reads it should take it on the falling edge. The ones density of dout follows the
 input: (1 + u)/2 for a DC input of u times 0.9 V, so +0.45 V gives 0.75.
 
 For a self-test, keep the modulator enabled and pulse st_start for one clock cycle. The
 controller raises st_short on the next falling clock edge, waits 32 settling cycles, counts the
-ones of dout over exactly 1024 cycles and drops st_short, which stays high for exactly 1056
-cycles. It then shifts a start bit and the 11-bit count out on st_sdo and raises st_done. With
-the input shorted the count is 512 plus about 0.57 counts for each millivolt of input-referred
-offset. A count outside 502 to 522 fails the part.
+ones among exactly 1024 decisions and drops st_short, which stays high for exactly 1056 cycles.
+It takes each decision from dout on the falling edge after the rise that made it, in the middle of
+the time that dout is valid. It then shifts a start bit and the 11-bit count out on st_sdo and
+raises st_done. With the input shorted the count is 512 plus about 0.57 counts for each millivolt
+of input-referred offset. A count outside 502 to 522 fails the part.
+
+Each bit of st_sdo is launched by a clock rise and changes 0.6 to 3.2 ns after it (routed
+controller, fast and slow corners). Sample st_sdo on the falling edge of clk, 31.25 ns after the
+rise that launches the bit. The flow constrains st_sdo to be valid 12.5 ns before that edge, and
+the next bit does not arrive until after the following rise. The start bit is the first high
+sample, and the 11 samples after it are the count, MSB first.
+
+The self-test path was run on transistors with the controller in the loop: with +0.30 V
+differential on the input pins, which alone gives a ones density of 0.67, the controller's count
+over the density row's window (128 decisions after 32 settling cycles) reads 64 of 128, a density
+of 0.50, at tt, ss_hot, ss_cold and ff_cold. These figures come from runs of the selftest_tr
+bench outside CI on commit cf30916, with the first integrator extracted and the other cells as
+schematics.
 
 ## Performance
 

@@ -454,3 +454,98 @@ edges: on four mismatch samples (tt, ss_hot, ss_cold and ff_cold) its offsets mo
 took 25.4 minutes in a clean clone (161 CPU-minutes): the spec check 19.0 minutes and the faults
 6.0. The model's SNDR moved with the offsets' last digits (tt from 54.03 to 53.56 dB), as the
 noise seeds move it (see the SNDR section).
+
+## dout taken on the falling edge
+
+This replaces the capture and the input delay described under "Self-test controller" above. The
+first controller added dout on the clock rise that also launches the next decision, so dout
+changed just after the edge that sampled it. The SDC gave dout a single 8 ns input delay, which
+OpenSTA used for setup and hold alike, and the hold check against that rise had nothing in it. The
+real hold margin was the earliest clock-to-dout less the clock skew from the clk pin to the
+controller's flops, and no check held that skew.
+
+The earliest clock-to-dout had not been measured either. The timing bench prints the latest
+change of dout over its cycles, and the 0.87 ns in the crossed-corner table above is the
+comparator's own bench (cmp_timing), timed from the comparator's clock pin without the clock
+generator, at its slowest decision. A copy of the timing deck of benches/review.toml (the deck
+that `signoff sim benches/review.toml timing` writes, with its measures replaced, run outside CI)
+timed every change of dout in cycles 14 to 23 from the 50 % crossing of the clk pin, with the
+schematic cells of commit 7cca312:
+
+| corner | earliest (ns) | latest (ns) | timing bench's clk_to_dout (ns) |
+|---|---|---|---|
+| tt | 2.57 | 2.82 | 2.92 |
+| ss_hot | 3.66 | 4.00 | 4.10 |
+| ss_cold | 3.91 | 4.27 | 4.37 |
+| ff_cold | 1.94 | 2.08 | 2.19 |
+
+The timing bench's own figure is timed from the start of the clock source's edge, so it reads
+about 0.1 ns later. The same copy checked that dout holds its level from 20 ns after each rise to
+the next rise, within 3.6 mV.
+
+The controller now takes dout into a flop on the falling edge, in the middle of its valid window,
+and adds that copy at the next rise. It counts the same 1024 decisions as before, with the same
+st_short timing, and the count is also cleared in every settling cycle. The SDC gives dout
+`-max 4.4` and `-min 1.9` ns, the bounds above rounded outward. With the capture on the fall,
+setup is checked over half a cycle and hold against the fall before, and the routed controller
+has 26.6 ns of setup slack and 32.8 ns of hold slack on dout at the slow corner (26.9 and 33.0 ns
+at the fast one), by `report_checks` on the routed design of a flow run of commit cf30916. st_sdo is now
+constrained to the falling edge, where the tester samples it.
+
+The self-checking bench drives dout unknown from 1.9 to 4.4 ns after each rise and records the
+decision at the fall. Two cases with ones at both ends of the window move the controller's clock
+10 ns late, and dout 10 ns late, against the modulator's clock. The previous controller fails the
+first of them (count 512 against 513), and the planted late-counter fault, rewritten for the new
+code, fails 8 of the bench's 93 checks. The reset test ends with a whole self-test after the
+resets, with dout all ones, and reads 1024 from st_sdo.
+
+On commit cf30916, `make ctrl` passed (reset test 71 checks, bench 93 checks, no failures) and
+`make flow` closed at
+62.5 ns with no routing or antenna violation: setup slack 15.60 ns (slow) and 17.67 ns (fast), hold
+slack 0.929 ns (slow) and 0.284 ns (fast), with the 5 % derate. Yosys maps the controller to 191
+cells, 39 of them flip-flops (two on the falling edge).
+
+## Self-test path on transistors
+
+Until this bench, no whole-modulator run raised st_short: every such bench held st_level at 0,
+the offset deck shorts the input pins outside the circuit, and the sampling bench raises st_short
+for four cycles on the clock generator and int1 alone, from a source. Whether the loop, with the
+controller driving st_short, really counts a shorted input was not shown anywhere.
+
+benches/selftest_tr.sp runs the top cell with int1 extracted and the controller in ngspice's
+d_cosim through Icarus (benches/selftest_cosim.sv sets its window to the density row's 32 settling
+and 128 counted cycles; the controller's default stays 1024). The controller takes the clk pin's
+node through an adc_bridge, and its st_short drives the top cell through 50 ohm from a
+dac_bridge, as the fixture's source did. The input pins carry +0.30 V differential through 500 ohm
+a side, so a density of 0.67 would mean that the input was not disconnected. The clock generator
+releases its common-mode reset 1.2 ns after rise 11 after en (a 1.3 us run of the deck at tt with
+the schematic cells), and the controller takes st_start at rise 12, so the counted decisions are those of cycles 44 to 171. The
+deck stops after cycle 183, once the frame has been shifted out and read from st_sdo at the
+falling edges, which takes 12 cycles beyond the window. The row's figure is the controller's own
+count over 128, and a second row fails on a wrong frame, on st_short off its 160 cycles, or on a
+count that differs from the ones that ngspice reads from dout.
+
+Two things in ngspice needed care. With any XSPICE device in the circuit ngspice lowers trtol
+from 7 to 1, which would give this deck a different step control from the density deck, so the
+deck sets `xtrtol=7` and keeps the density deck's `.tran 1n` and KLU. The bridges and d_cosim
+default to 1 ns delays: the input bridges are given 10 ps, and d_cosim's 1 ns is kept as the
+controller's clock to output. In the first run the deck's checks read 115.2 for a count of 64,
+because `>` in a `let` line is an output redirection in ngspice's control language: the deck
+compares with `gt` and `lt`.
+
+| corner | count | ones read from dout | density | frame errors | CPU time (s) |
+|---|---|---|---|---|---|
+| tt | 64 | 64 | 0.500 | 0 | 866 |
+| ss_hot | 64 | 64 | 0.500 | 0 | 849 |
+| ss_cold | 64 | 64 | 0.500 | 0 | 850 |
+| ff_cold | 64 | 64 | 0.500 | 0 | 1055 |
+
+These runs were made outside CI on commit cf30916, with int1 extracted and the other cells as
+schematics. The CPU times are those of `signoff sim signoff/caudsm.toml selftest_tr --corner ...`
+under `/usr/bin/time -v`, two runs at a time on a shared machine that ran the density deck at
+about half its CI speed. At tt the density deck, run beside this one under the same load, took
+738 s for its 10.2 us against 866 s for this deck's 11.6 us, so d_cosim adds about 3 % a simulated
+microsecond and the frame's 12 cycles about 7 % of the run. At ff_cold signoff stopped the run at
+its 20-minute limit, so the deck that signoff had written was run again with ngspice alone, which
+took 18.7 minutes (the figures in the table). The bench has the density deck's 20 minutes, which
+this load exceeds at ff_cold.
