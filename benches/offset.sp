@@ -60,14 +60,14 @@ ccmp_d cmp_d 0 20f
 ccmp_db cmp_db 0 20f
 ccmp_dout cmp_dout 0 20f
 
-.options klu
+.options klu chgtol=1e-13
 .control
 set num_threads=1
 save v(supply) v(rst) v(y1p) v(y1n) v(cmp_d) v(cmp_diff)
 
-* Allow 5 ns steps between the clock edges, which the step control still refines: on four
-* mismatch samples the offsets moved by 0.013 mV at most against 0.5 ns, and the run took a
-* fifth less time.
+* Allow 5 ns steps between the clock edges, which the step control still refines, and a charge
+* tolerance of 0.1 pC: on two mismatch samples at tt the offsets moved by 0.02 mV at most, and the
+* run took 0.56 to 0.58 of the CPU time.
 tran 0.5n 1.45u 0 5n
 
 let half = 0.5*v(supply)[0]

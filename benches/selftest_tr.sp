@@ -4,15 +4,16 @@ caudsm self-test path on transistors: the controller shorts a +0.30 V differenti
 .param vin_diff=0.30 tclk0=0 ten=100n trst=50n tstart=843.75n
 .include selftest_fixture.spice
 
-.tran 1n 11.6u
-.options klu
+* the step control of the density deck
+.tran 1n 11.6u 0 3n
+.options klu chgtol=1e-13 trtol=14
 
 .control
 set num_threads=1
 
-* XSPICE devices cut trtol from 7 to 1, which would change the step control against the density
-* deck: set it back.
-set xtrtol=7
+* XSPICE devices cut trtol to 1, which would change the step control against the density deck:
+* set it back.
+set xtrtol=14
 
 * compile the controller with the bench's window
 shell rm -f selftest_cosim.vvp

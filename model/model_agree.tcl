@@ -19,11 +19,9 @@ if {![regexp {ones_density = ([0-9.]+)} $output -> model_density]} {
     error "model gave no density: $output"
 }
 
-# Run the transistors, the whole modulator on the density row's deck and window. The run allows
-# 3 ns steps between the clock edges, which ngspice's own step control still refines: the ones
-# came out the same as with the deck's 1 ns at all four corners, in about a quarter less time.
+# run the transistors on the density row's deck, step control and window
 set figures [blocks::simulate benches/dc_density.sp agree_density {ones_density ones_count} \
-    [list ".param vin_diff=0.45" ".param vin_diff=$vin" ".tran 1n 10.2u" ".tran 1n 10.2u 0 3n"]]
+    [list ".param vin_diff=0.45" ".param vin_diff=$vin"]]
 set transistor_density [dict get $figures ones_density]
 
 puts "model_density = $model_density"

@@ -608,3 +608,74 @@ microsecond and the frame's 12 cycles about 7 % of the run. At ff_cold signoff s
 its 20-minute limit, so the deck that signoff had written was run again with ngspice alone, which
 took 18.7 minutes (the figures in the table). The bench has the density deck's 20 minutes, which
 this load exceeds at ff_cold.
+
+## Step control of the long transients
+
+The whole-modulator transient is the longest run in CI: dc_density and model_agree at every
+corner, selftest_tr at every corner, and the 23-cycle offset deck inside every model_count run.
+ngspice's accounting (`rusage all`) on the first 2.2 us of dc_density at tt showed where the time
+goes: 7034 time points, 1259 of them rejected, 4.3 Newton iterations a point, and 77 % of the CPU
+time in device evaluation. With int1 extracted the netlist holds 611 transistors, 260 of them
+int1's single fingers. The accepted points crowd at the clock edges (26 a cycle within 5 ns of
+the rise, 25 within 5 ns of the fall), and the 1 ns print step, which ngspice also takes as its
+largest step, fills the quiet parts of each phase.
+
+Each option was tried on that 2.2 us deck, in batches run side by side so that they shared the
+same load (CPU seconds, schematic cells with int1 extracted, tt):
+
+| options | CPU (s) | time points | rejected |
+|---|---|---|---|
+| defaults, 1 ns largest step | 159 | 7034 | 1259 |
+| reltol 2e-3 | 124 | 5100 | 573 |
+| trtol 14 | 126 | 5075 | 562 |
+| itl4 30 | 158 | 7034 | 1259 |
+| abstol 1e-10, vntol 1e-5 | 156 | 7041 | 1267 |
+| chgtol 1e-13 | 106 | 4088 | 376 |
+| chgtol 1e-12 | 90 | 2945 | 2 |
+| chgtol 1e-13, 3 ns largest step | 96 | 2904 | 371 |
+| chgtol 1e-13, trtol 14, 3 ns largest step | 83 | 2440 | 264 |
+
+The rejected points are truncation-error rejections (a higher iteration limit changed nothing),
+and most of them come from small charges held to the default charge tolerance of 10 fC. Gear
+integration was slower than the trapezoidal rule (897 against 591 CPU seconds for the whole deck
+with 3 ns steps).
+
+chgtol 1e-12 was dropped: it moved the density count at tt from 96 to 109 and an offset sample
+from 2.61 to 3.19 mV. chgtol 1e-13 moved the offsets of two mismatch samples at tt by 0.020 and
+0.004 mV (2.615 to 2.634 mV and -8.393 to -8.397 mV), in 0.56 to 0.58 of the CPU time. The
+offset deck now runs with it. Its span was not shortened: read over the first and the second
+four cycles of its 8-cycle window, the same run gives offsets 0.1 mV apart, so a 4-cycle span
+would move the figure.
+
+The start-up benches keep ngspice's defaults. Their figures read the common mode at the end of
+each phase and its peaks to 0.1 mV, and with chgtol 1e-13 and 3 ns steps int1's figure at ff_cold
+moved from 18.6 to 19.5 mV and int2's from 9.7 to 11.3 mV (startup bench, int1 extracted, commit
+7cca312).
+
+dc_density, model_agree's transistor run and selftest_tr run with chgtol 1e-13, trtol 14 and
+3 ns steps between the clock edges. The density count is not reproducible to the last decision
+under any change of the step sequence, so these counts are not the same as before:
+
+| run | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| defaults, 1 ns (CI of ab050bb) | 96 | 97 | 97 | 96 |
+| defaults, 0.99 ns print step | 97 | 97 | 97 | not run |
+| chgtol 1e-13, 3 ns | 98 | 96 | 96 | 97 |
+| chgtol 1e-13, trtol 14, 3 ns (taken) | 98 | 97 | 97 | 97 |
+
+A print step of 0.99 ns in place of 1 ns, with every tolerance at its default, moves the count at
+tt by one. Comparing the decisions of the default run and the chgtol 1e-13 run at tt, y2 at the
+clock rise already differs by 225 mV at the first counted cycle, so the two runs took different
+but equally valid paths through the settling cycles. In the chgtol 1e-13 run y2 came within
+0.2 mV of zero at the decision of cycle 46, far inside the comparator's own offset and noise. The
+count over 128 cycles is therefore known to about one or two decisions, as the design review's
+analysis of the ideal loop found (95 to 97 ones from any start state), and the density rows'
+limits (92 to 99 ones) are judged at that resolution. The benches not named in this section keep
+their step control, so their figures do not move.
+
+Measured on dc_density at tt, with two or three other simulations on the 8-core machine, the
+whole-modulator transient took 570 CPU seconds with the old step control (3.50 s a clock cycle
+over the 163 cycles) and 261 s with the new one (1.60 s a cycle), 2.2 times faster. The
+extraction's capacitance threshold was left as signoff sets it: 222 of int1's 605 extracted
+capacitors are under 0.1 fF, but together they hold 15.8 of its 1808 fF, and signoff's
+extraction is the netlist that the rows are judged on.
