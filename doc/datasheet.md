@@ -21,18 +21,26 @@ comes from its extracted layout.
 
 ## Pins
 
-| pin | direction | level | function |
-|---|---|---|---|
-| vinp, vinn | in | 0.9 +- 0.45 V | differential input, +-0.9 V full scale |
-| vrefp, vrefn | in | 1.35 V, 0.45 V | DAC references, decoupled off chip (1 nF) |
-| vcm | in | 0.90 V | input common mode, self-test short, C2b reference |
-| vcmi | in | 0.70 V (0.65 to 0.75 V) | OTA common mode and top plates |
-| ibias | in | 20 uA | bias current, sunk by an NMOS diode |
-| clk | in | 16 MHz, 50 % | phase 1 while high, phase 2 while low |
-| en | in | logic | low: bias off; after it rises, 12 cycles of common-mode reset |
-| st_short | in | logic | high: the first integrator samples vcm instead of the input |
-| dout | out | logic | the comparator's decision, changed 1.9 to 4.4 ns after the clock rises and held until the next rise |
-| vdda, vssa, vddd, vssd | supply | 1.62 to 1.98 V | analog and digital supplies |
+| pin | direction | level | function | load and source |
+|---|---|---|---|---|
+| vinp, vinn | in | 0.9 +- 0.45 V | differential input, +-0.9 V full scale | Cs1 (106 fF a side) is charged from the previous DAC level to the input in every phase 1, up to 95 fC a side a cycle. Average 0.09 and 0.22 uA into vinp and vinn at +0.45 V. A source of 500 ohm a side meets the sampling_input row. |
+| vrefp, vrefn | in | 1.35 V, 0.45 V | DAC references | Cs1 and C2b (159 fF a side) switch onto them in every phase 2. Average 2.4 uA into vrefp and 2.3 uA out of vrefn at +0.45 V. Drive each through at most 20 ohm with 1 nF to vssa off chip, as the benches do. |
+| vcm | in | 0.90 V | input common mode, self-test short, C2b reference | C2b's return and the self-test short, 0.03 uA average. Same source as the references. |
+| vcmi | in | 0.70 V (0.65 to 0.75 V) | OTA common mode and top plates | Top-plate and reset switches and the bias replica, 0.37 uA average. Same source as the references. |
+| ibias | in | 20 uA | bias current | Sunk by an NMOS diode (16/1 um). While en is low a 1/0.15 um NMOS shorts the pin to vssa, so the current source must tolerate 0 V. |
+| clk | in | 16 MHz, 46 to 54 % duty | phase 1 while high, phase 2 while low | Gates of 41.5 um total width (0.15 um long) in the clock generator's input stage, an estimate of 60 to 80 fF. The benches drive it through 50 ohm with 0.2 ns edges. |
+| en | in | logic | low: bias off; after it rises, 12 cycles of common-mode reset | One small inverter in the clock generator and one in the bias cell. |
+| st_short | in | logic | high: the first integrator samples vcm instead of the input | One small inverter. Change it on the falling clock edge, as the self-test controller does, to avoid clipping a phase-1 sampling pulse. |
+| dout | out | logic | the comparator's decision | Changes 1.9 to 4.4 ns after the clock rises and holds until the next rise. The benches load it with 20 fF. |
+| vdda, vssa, vddd, vssd | supply | 1.62 to 1.98 V | analog and digital supplies | 247 uA in all at tt, 1.8 V (0.445 mW). |
+
+The currents are averages over clock periods 16 to 48 of the power bench at tt with +0.45 V
+differential input (`signoff sim signoff/caudsm.toml power --corner tt`, first integrator
+extracted, other cells as schematics, on commit 9db0f1b). The dout timing is the earliest and
+latest change over the four corners from a copy of the timing bench (design notes, "dout taken on
+the falling edge"). The clock's duty range is derived, not simulated: each integrating phase must
+last at least 27 ns (the timing budget that the settle row assumes), and the non-overlap reaches
+1.9 ns at ss_cold, so each half of the clock period must last at least 28.9 ns.
 
 The self-test controller, `caudsm_selftest`, is synthesisable logic that you place beside the
 modulator:
@@ -54,7 +62,7 @@ modulator:
 |---|---|
 | supply (vdda, vddd) | 1.62 to 1.98 V |
 | temperature | -40 to 125 C |
-| clock | 16 MHz, 50 % duty, edges of 0.2 ns through 50 ohm in the benches |
+| clock | 16 MHz, 46 to 54 % duty, edges of 0.2 ns through 50 ohm in the benches |
 | input source impedance | 500 ohm a side in the benches |
 | vcmi | 0.65 to 0.75 V |
 
@@ -200,6 +208,48 @@ zero.
 
 The model's ones density agrees with the transistors' over the density row's window, at +0.30 V
 (a density of 2/3, which has no short period), within the model_agreement row above.
+
+## Using the model
+
+`caudsm_model` has the modulator's function pins and takes its input as a real number:
+
+| port | direction | type | function |
+|---|---|---|---|
+| clk | in | logic | the 16 MHz clock, phase 1 while high |
+| en | in | logic | enable; the loop starts after 12 cycles of reset |
+| st_short | in | logic | high: the first integrator samples zero instead of vin |
+| vin | in | real | differential input in volts (vinp - vinn) |
+| dout | out | logic | the decision, dout_delay after the clock rises |
+
+Every block parameter is ideal by default (infinite gain, full settling, no limit, offset or
+noise, vref = 0.9 V), so the model with no arguments is the ideal loop. Each parameter is set at
+run time with a plusarg of its own name, for example `+gain1=1582 +beta1=0.587 +noise1=485e-6
++seed=3`. The names, units and defaults are listed at the top of `model/caudsm_model.sv`, and the
+table above gives the figures that the block simulations supply at each corner. The parameter
+`IDEAL = 1` keeps the ideal values whatever the plusargs say, and `LANE` lets one testbench hold
+several copies with seeds of their own (`+seed0=`, `+seed1=`, ...). With Icarus:
+
+    iverilog -g2012 -o density.vvp model/caudsm_model.sv model/tb_density.sv
+    vvp -n density.vvp +vin=0.45 +gain1=1582
+
+The noise is drawn from `+seed=`, so a run is repeatable. Use the median over several seeds for
+an SNDR figure, because the noise dithers the 1-bit loop and a single run moves by about 0.5 dB.
+
+## Views
+
+| view | source | built by | where |
+|---|---|---|---|
+| schematics of the six leaf cells | `xschem/caudsm_*.sch` | `make netlist` | `build/xschem/*.spice` |
+| top cell and the integrators' wrappers | `spice/*.spice` | written by hand | `spice/` |
+| layout of caudsm_int1 (276 x 134 um, 0.037 mm2) | `layout/*.tcl` | `make layout` (Magic) | `build/layout/caudsm_int1.gds` |
+| extracted caudsm_int1, capacitance only | the layout | `signoff extract signoff/caudsm_int1.toml caudsm_int1` | `build/extracted/caudsm_int1.spice` |
+| real-number model | `model/caudsm_model.sv` | | |
+| self-test controller | `rtl/caudsm_selftest.sv` | `make flow` (OpenROAD, sky130_fd_sc_hd) | `build/ctrl_flow` |
+
+Only the first integrator is drawn so far. The clock generator, bias, DAC, second integrator and
+comparator are schematics, simulated with junction areas, and the top cell adds estimated wire
+capacitances between the blocks. Every sign-off run extracts the drawn core again. No GDS,
+extracted netlist or waveform is kept in the repository.
 
 ## Plots
 
