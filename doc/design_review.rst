@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work, by reading it against the requirements and working
 concrete cases by hand. A second reading of the plan added row 9. Rows 10 to 15 come from a review
-of the first cut, each found by a run outside the project and repeated here. Each row gives the
+of the first cut, each found by a run outside the project and repeated here. Rows 16 to 26 come from
+a review of the landed design, each repeated here with the shortest run that shows it. Each row gives the
 failing case, how bad it is, the fix, and the test or run that now covers it. Runs named here are
 in the README's results table or in the design notes.
 
@@ -136,3 +137,69 @@ in the README's results table or in the design notes.
      - Each block's shortest bench was run at eight crossed corners (design notes). Nothing
        failed.
      - ``make review-crossed`` (benches/crossed.toml), run outside CI.
+   * - 20
+     - The model referred all noise to the input with one factor, (1 - beta) Cint/Cs, which read
+       int1's noise as 672 uV a sample at tt where the charge left on the virtual ground gives
+       485 uV. The leak left out the virtual ground's parasitic, and the DAC step, the phase
+       times and dout's delay were constants (0.9 V, 27 ns, 8 ns against 0.900 V, 29.4 ns and
+       2.8 ns measured at tt).
+     - Model figures wrong, no row moved across its limit
+     - OTA noise from ``.noise`` with each device's part, referred by beta, switch and kT/C noise
+       by Cint/Cs, with kT/C of C2a in int2's noise. The leak has the parasitic term
+       1 + (1 + Cp/Cint)/A. model/timing.sp measures the phase times, the DAC step at Cs1 and
+       dout's delay in every model run.
+     - model_sndr, model_count and model_agree at every corner (benches/model_blocks.sp,
+       model/timing.sp).
+   * - 21
+     - sndr_db was one noise seed, which scatters from 53.3 to 55.6 dB at tt. The recorded gain
+       from halving the noise (+0.76 dB) was seed scatter.
+     - Misleading figure
+     - sndr_db is the median over 16 seeds, printed beside the ideal loop's median with a 0.1 uV
+       dither on the same seeds. The three attempts were recorded again on the median (design
+       notes).
+     - model_sndr at every corner; ``spectrum::median`` in tests/test_spectrum.tcl.
+   * - 22
+     - model_count kept every block parameter but the offsets ideal.
+     - The count was not fully on the model
+     - model_count runs every block deck for its own corner and mismatch sample. model_range.sp
+       now finds each OTA's offset before it drives past it, after it read a negative swing on a
+       mismatch sample.
+     - selftest_count and offset_total, 8 samples at every corner.
+   * - 23
+     - The controller added dout on the clock rise that launches the next decision, with one
+       8 ns input delay, so hold on dout was never checked. The real margin was the earliest
+       clock-to-dout (1.94 ns at ff_cold) less the clock skew to the controller.
+     - Breaks the self-test count if the skew exceeds that margin
+     - dout is taken into a flop on the falling edge and that copy is counted. The count is
+       cleared while settling. The SDC gives dout -min 1.9 and -max 4.4 ns from the measured
+       clock-to-dout, and the datasheet says to sample st_sdo on the falling edge.
+     - ctrl_bench (dout unknown from 1.9 to 4.4 ns after each rise, a late clock and a late dout),
+       the flow's hold and setup checks, and the late_counter fault.
+   * - 24
+     - No whole-modulator bench raised st_short: st_level was 0 everywhere and the offset deck
+       shorts the pins outside the circuit.
+     - A break in the self-test path would pass every row
+     - The selftest_tr bench runs the whole modulator with the controller in d_cosim (Icarus)
+       driving st_short, +0.30 V on the input pins, and reads the controller's shifted count over
+       the density window.
+     - Own rows selftest_density (0.5 +- 0.03) and selftest_frame at every corner.
+   * - 25
+     - Documents out of date: rows 3 to 8 of this table, the design notes' table of review runs,
+       the offset deck's ramp (2.7 mV a cycle, not 1.7), the datasheet's pin table without loads
+       and sources, no section on the views or on using the model, and a loop-gain plot that did
+       not say it shows beta A.
+     - Missing information
+     - Each was rewritten. The datasheet's pin table gives each pin's load and source from the
+       power bench's pin currents, and the loop-gain plot names beta A and marks each corner's
+       phase margin.
+     - The power bench (pin currents at tt), ``make plots``.
+   * - 26
+     - CI on a clean clone took 25 minutes and 161 CPU-minutes with int1 alone extracted, and
+       under load dc_density ran past its time-out. Every block drawn next makes the
+       whole-modulator runs slower.
+     - Breaks landing (CI's time limit)
+     - The whole-modulator decks take 3 ns steps between the clock edges with chgtol 1e-13 and
+       trtol 14 (2.2 times faster at tt), and the offset deck chgtol 1e-13 (1.7 times). A batch
+       test found -j above the core count no faster.
+     - The README's CI figures and CPU seconds a cycle; the design notes' section on step
+       control.
