@@ -679,3 +679,17 @@ over the 163 cycles) and 261 s with the new one (1.60 s a cycle), 2.2 times fast
 extraction's capacitance threshold was left as signoff sets it: 222 of int1's 605 extracted
 capacitors are under 0.1 fF, but together they hold 15.8 of its 1808 fF, and signoff's
 extraction is the netlist that the rows are judged on.
+
+Sixteen copies of the first 1.5 us of the density deck, with the new step control, were run as
+one batch at 4, 8 and 12 at a time on the 8-core machine, beside two or three other simulations:
+
+| at a time | wall time (s) | CPU time (s) |
+|---|---|---|
+| 4 | 212 | 822 |
+| 8 | 187 | 883 |
+| 12 | 199 | 914 |
+
+On a batch of equal runs, more runs than cores is 6 % slower and costs 3.5 % more CPU time. The
+test runner still gives signoff one and a half times the cores, because signoff divides -j
+equally among a configuration's planted faults, and with -j equal to the cores the input-finger
+fault's 32 model_count runs would go two at a time at the end of the run.
