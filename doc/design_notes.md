@@ -174,9 +174,13 @@ These were run on the schematic with `make review-timing`, `make review-swing` a
 | same | ff_cold | 23.2 mV, 18.2 mV |
 | bias lines 0.5 us after en, against their final values | all | under 0.014 % |
 
-With the clock starting late, the 12-cycle reset ends 1.25 us after en, inside the row's window,
-and the first cycles after it leave int1's common mode 23 mV off at ff_cold. The locked start-up
-row (clock already running) is met; this case stays open for the corner work.
+These runs were made on the first cut, before the repairs that followed. With the clock starting
+late, the 12-cycle reset ends 1.25 us after en, inside the row's window, and the first cycles
+after it left int1's common mode 23 mV off at ff_cold. The swing and the late-clock start-up
+became own rows of the sign-off (ota1_swing_high and _low, startup_late_clock and _int2), so their
+current figures are those of the README's results table. The clock-to-dout figures above are
+timed from the clock source to the latest change of dout; the earliest and latest change from the
+clk pin, which the controller's constraints use, are in "dout taken on the falling edge" below.
 
 ## Optimiser current search stopped early
 
