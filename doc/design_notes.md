@@ -457,6 +457,13 @@ thermal noise is not what keeps the circuit 0.4 dB below the ideal loop, and nei
 The attempts ran outside signoff (Icarus with the 16-lane testbench, the parameters copied from
 the run's log, seeds 17 to 32 as for SIGNOFF_SEED = 1).
 
+The locked limits file carries its own three records for this row, made before these model
+changes: a median of 54.8 dB over 32 seeds as built, and 54.9 and 55.0 dB over 16 seeds with the
+noise lowered to the charge-referred 485 uV and then removed. The runs above, with the measured
+phase times, the parasitic in the leak and the new noise split, give 54.74, 54.96 and 54.68 dB.
+The locked records were left as they are, because only the locked file's owner can change them;
+both sets agree that no attempt reaches 56 dB.
+
 ## Self-test controller
 
 rtl/caudsm_selftest.sv takes st_start at a clock rise, raises st_short on the next falling edge
