@@ -1,5 +1,8 @@
 OTA2 loop gain, phase-1 switch state and load
 .param phase=1
+.control
+set cm_settle
+.endc
 .include loop_circuit.spice
 .control
 set ota = 2

@@ -7,7 +7,7 @@ caudsm start-up: enable with the clock running, integrator output common mode
 
 .control
 set num_threads=1
-save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcmi)
+save v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n) v(vcmi) v(xdut.cmfb1) v(xdut.cmfb2) v(xdut.vbcm)
 run
 set clock_start = 0
 .endc

@@ -454,3 +454,120 @@ edges: on four mismatch samples (tt, ss_hot, ss_cold and ff_cold) its offsets mo
 took 25.4 minutes in a clean clone (161 CPU-minutes): the spec check 19.0 minutes and the faults
 6.0. The model's SNDR moved with the offsets' last digits (tt from 54.03 to 53.56 dB), as the
 noise seeds move it (see the SNDR section).
+
+## Output common mode under mismatch
+
+Without mismatch the start-up rows were met (int1 18.6 mV at ff_cold), but with eight fixed-seed
+mismatch samples at ff_cold int1 read 15.1 to 27.3 mV and four samples missed the 20 mV row
+(startup bench, extracted int1, commit 7cca312). The start-up window now also prints the mean
+error at the end of each phase (`int1_cm_p1_mv` and the like), which splits the error into three
+parts:
+
+- a mean that alternates by phase, -5.1 mV at the end of phase 1 and +6.9 mV at the end of
+  phase 2 (ff_cold, no mismatch);
+- a peak of +18.6 mV at the end of every phase 2 in which int1 takes its large step (D = 0, about
+  +0.33 V differential), against about +4 mV after the small steps;
+- under mismatch, a shift common to both phases, with a spread of 4.6 mV for int1 and 3.1 mV for
+  int2, and the two integrators moving together from sample to sample, which points at the
+  shared vbcm.
+
+The two CMFB capacitor pairs do not keep the charge they are reset to. The sink gates (M9 and
+M10, about 0.5 pF) sit on cmfb, six to seven times the 106 fF of a pair, and any change of cmfb
+while a pair is connected is paid for with that pair's charge: during phase 2 cmfb rose 0.9 mV
+and pair A lost 6.4 mV, which is the output CM's rise over the phase (a copy of the startup deck
+at ff_cold with the pair nodes saved, extracted int1). The reset itself lands both pairs about
+alike (+7.8 and +6.6 mV from the charge of their reset switches), so the switch charge sets a
+common offset but not the difference between the pairs. The following variants of that deck were
+run once each at ff_cold without mismatch, editing the extracted int1 and the schematics:
+
+| variant | int1 worst (mV) | phase 1, phase 2 mean (mV) |
+|---|---|---|
+| as built | 18.6 | -5.1, +6.9 |
+| bottom-plate reset switches at 0.42 um (a fifth) | 18.6 | -5.0, +6.9 |
+| pair-to-cmfb switches on the early phases | 13.1 | -9.7, +1.5 |
+| CMFB capacitors twice the area | 11.5 | -4.1, +5.1 |
+| 500 fF added on cmfb | 13.4 | -1.2, +4.6 |
+| sinks and replica sink at L = 0.5 um, same W/L | 18.7 | -11.9, +5.6 |
+| sinks and replica sink at L = 2 um, same W/L | 8.6 | +4.0, +1.7 |
+| OTA1 tail as an ideal 50 uA source | 17.0 | -12.7, +4.7 |
+
+The 2 um sinks read best, but they slow the CM loop to the point where the end-of-phase figure is
+mostly what is left of the edge transients (+8.4 mV still decaying at the end of phase 1), so that
+result is not a settled one. Larger CMFB capacitors attack the charge sharing directly and keep
+the CM loop fast, but they need four more units in the drawn capacitor array, whose inner 6 x 4
+units are all taken. Neither is in this change.
+
+What this change does fix is the part that mismatch adds through vbcm. The replica in caudsm_bias
+ran at 2.5 uA with a 4 x 1 um diode, so its own mismatch moved vbcm for both OTAs. Every replica
+device now has four times its fingers at the same current density (10 uA a branch, 36 uW more),
+which halves the spread of its threshold mismatch. Without mismatch this also moved int1 at
+ff_cold from 18.6 to 14.8 mV and int2 from 9.7 to 7.2 mV. The larger diode puts four times the
+capacitance and transconductance on vbcm, which the four CMFB pairs kick at every edge, but that
+cause of the shift was not isolated. The mismatch samples after the change are
+in the table below (startup bench, ff_cold, extracted int1). A sample number has the same seed in
+both columns, but the replica's own draws differ, because its devices changed.
+
+| sample | int1 before (mV) | int1 after (mV) | int2 before (mV) | int2 after (mV) |
+|---|---|---|---|---|
+| none | 18.6 | 14.8 | 9.7 | 7.2 |
+| 1 | 22.9 | 18.1 | 9.5 | 6.2 |
+| 2 | 15.9 | 14.3 | 8.4 | 7.2 |
+| 3 | 23.3 | 17.4 | 13.4 | 9.5 |
+| 4 | 15.1 | 14.4 | 6.7 | 6.2 |
+| 5 | 18.6 | 13.2 | 10.7 | 7.1 |
+| 6 | 22.0 | 14.4 | 12.9 | 8.0 |
+| 8 | 27.3 | 18.0 | 15.3 | 9.4 |
+
+Sample 8 after the change was run from the sample-8 deck of the earlier run with the new bias
+cell put in. Sample 7 (16.3 mV before) and the mismatch samples at tt were not run after the
+change. The own rows `int1_startup_mismatch` and `int2_startup_mismatch` judge both integrators
+with eight samples at tt and ff_cold. The part of the error that the capacitor pairs' charge
+sharing sets (14.8 mV of int1's figure at ff_cold without mismatch) is still there, and it is the
+next thing to fix.
+
+## OTA benches at the circuit's own common mode
+
+The loop-gain and swing benches hold each OTA's output CM with an ideal bench loop. That loop
+used to hold it exactly on vcmi, while the SC CMFB leaves it several mV off and differently in
+each phase, so the gain, the margins and the swing were read at a common mode that the circuit
+never reaches, and the swing's two sides came out equal by construction.
+
+The loop fixture (benches/loop_circuit.spice) now runs a short transient first whenever a bench
+asks for it. The clock generator drives the integrators through switches that close only in a
+transient, and the held levels drive them through switches that close only in DC and AC
+analyses, so one netlist serves both. The transient starts from the fixture's operating point,
+which already holds each CM near vcmi, runs eight clock cycles with the input at zero and D
+running 1, 0, 0, 1 (both integrators stay within +-0.25 V), and reads each OTA's CM 1 ns before
+the end of each phase, as the start-up bench does, averaged over the last four cycles. The bench
+loop then holds each OTA at vcmi plus its own offset for the phase that the bench models, and the
+operating point and AC analyses run as before. The transient uses KLU, and the reset before the
+AC analyses goes back to the default solver, so the numerics of the AC part are unchanged.
+
+The fixture's offsets agree with the start-up bench: at ff_cold they read -8.6 and +4.8 mV for
+int1 at the end of phases 1 and 2 and +7.7 and +1.0 mV for int2, against -8.6, +3.2, +7.1 and
++0.7 mV in the start-up window.
+
+The swing bench puts its own OTA1 on the loop fixture, takes the phase-1 offset from the same
+transient, and reads each side against the vcmi pin's voltage rather than a fixed 0.7 V. Its
+sweep now covers +-3 mV, which still holds the -6 dB points (at most +-0.9 mV) with margin and
+leaves out the saturated points that cost most of its time.
+
+The rows before and after, at the four corners (schematic cells around the extracted int1; before
+from the benches of commit 7cca312, after from these benches with the larger vbcm replica), and
+the offsets that the bench loop now holds (int1 at the end of phase 1 and 2, then int2):
+
+| row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ota1_ph1_gain (dB) | 63.97 to 63.87 | 61.70 to 61.68 | 61.91 to 61.84 | 64.95 to 64.78 |
+| ota1_ph1_pm (deg) | 75.4 to 75.4 | 78.8 to 78.8 | 77.2 to 77.2 | 73.2 to 73.3 |
+| ota1_ph1_cm_pm (deg) | 92.8 to 92.9 | 88.9 to 88.7 | 83.8 to 83.3 | 95.5 to 95.9 |
+| ota1_ph2_gain (dB) | 63.98 to 64.08 | 61.41 to 61.56 | 61.92 to 62.13 | 64.97 to 65.05 |
+| ota1_ph2_pm (deg) | 78.1 to 78.1 | 82.1 to 82.1 | 81.5 to 81.6 | 75.7 to 75.7 |
+| ota1_ph2_cm_pm (deg) | 92.2 to 92.0 | 87.9 to 87.7 | 82.4 to 82.4 | 94.9 to 94.8 |
+| ota2_ph1_gain (dB) | 63.99 to 64.05 | 62.23 to 62.24 | 62.62 to 62.61 | 64.12 to 64.25 |
+| ota2_ph1_pm (deg) | 74.3 to 74.3 | 77.0 to 77.0 | 74.8 to 74.8 | 72.8 to 72.7 |
+| ota2_ph1_cm_pm (deg) | 80.4 to 80.3 | 75.4 to 75.4 | 68.0 to 68.0 | 83.0 to 82.9 |
+| ota2_ph2_gain (dB) | 64.00 to 63.98 | 61.92 to 61.89 | 62.64 to 62.56 | 64.13 to 64.15 |
+| ota2_ph2_pm (deg) | 85.6 to 85.6 | 89.7 to 89.7 | 90.7 to 90.6 | 83.3 to 83.3 |
+| ota2_ph2_cm_pm (deg) | 82.9 to 82.9 | 80.3 to 80.3 | 74.2 to 74.1 | 84.2 to 84.2 |
+| held offsets (mV) | -5.3, +5.5, +3.5, -1.0 | -1.3, +7.4, +0.7, -1.7 | -1.9, +6.3, -0.3, -2.2 | -8.6, +4.8, +7.7, +1.0 |
