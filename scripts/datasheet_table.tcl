@@ -27,6 +27,7 @@ set sources {
     offset_total     {extracted int1, schematic comparator}
     sndr             {model}
     selftest_count   {model, offsets from extracted int1}
+    selftest_        {extracted int1, other cells schematic, controller RTL in d_cosim}
     model_agreement  {model against extracted int1 and schematic cells}
     ctrl_            {RTL in Icarus}
     flow_            {routed controller (OpenROAD)}
