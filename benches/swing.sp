@@ -6,16 +6,18 @@ set cm_settle
 .include loop_circuit.spice
 
 * a second OTA1 on the loop fixture's bias, its virtual grounds swept differentially about vcmi
-* and a bench loop holding its output CM where the clocked circuit's own CMFB leaves it. The loop
-* feeds the sink gates through 1 Gohm, which holds in the DC sweep but leaves the fixture's
-* transient alone: through 1 kohm this loop rang to -1 V there and dragged vbcm with it.
+* and a bench loop holding its output CM where the clocked circuit's own CMFB leaves it. The
+* loop's switch opens in the fixture's transient: left closed, the loop rang to -1 V there and
+* dragged vbcm with it, and through 1 Gohm in its place the sweep needed gmin stepping at every
+* point.
 vhi hi 0 {vdd}
 vlo lo 0 0
 vdiff diff 0 0
 evgp vgp 0 vol='v(vcmi) + v(diff)/2'
 evgn vgn 0 vol='v(vcmi) - v(diff)/2'
 ecmx cmx 0 vol='v(vbcm) + 20*((v(yp) + v(yn))/2 - v(vcmi) - cm1_p1)'
-rcmx cmfb cmx 1g
+rcmx cmx cmxs 1k
+scmx cmxs cmfb 0 run held_path
 xswing vcm vcm vcm vcmi sw_cs1bp sw_cs1bn sw_tpp sw_tpn vgp vgn yp yn yp yn cmfb sw_cap sw_can
 + sw_cbp sw_cbn vbp vbpc vbnc vbn vbcm hi lo hi lo lo hi lo hi hi lo lo hi lo hi vdda vssa caudsm_int1_wl
 

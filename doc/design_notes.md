@@ -525,6 +525,22 @@ with eight samples at tt and ff_cold. The part of the error that the capacitor p
 sharing sets (14.8 mV of int1's figure at ff_cold without mismatch) is still there, and it is the
 next thing to fix.
 
+Without mismatch the locked start-up rows read as follows before and after the change (startup
+bench, extracted int1). The worst corner moved from 18.6 to 15.5 mV, but int1 got worse at both
+slow corners, where its phase-2 mean now reads +7.1 mV (ss_hot) and +6.1 mV (ss_cold). Why the
+larger replica moves the slow corners that way was not looked into.
+
+| row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| int1_startup before (mV) | 14.6 | 12.7 | 11.8 | 18.6 |
+| int1_startup after (mV) | 14.5 | 15.5 | 14.5 | 14.8 |
+| int2_startup before (mV) | 3.2 | 4.0 | 4.4 | 9.7 |
+| int2_startup after (mV) | 3.2 | 2.0 | 2.3 | 7.2 |
+
+int1's settling error after the change reads 0.0133 % at ss_hot and 0.0016 % at ff_cold (settle
+bench, extracted int1), against 0.012 % and 0.0009 % in the README's CI run of ab050bb. The
+settle bench was not run on this change's parent, so the small rise is not attributed.
+
 ## OTA benches at the circuit's own common mode
 
 The loop-gain and swing benches hold each OTA's output CM with an ideal bench loop. That loop
@@ -571,3 +587,21 @@ the offsets that the bench loop now holds (int1 at the end of phase 1 and 2, the
 | ota2_ph2_pm (deg) | 85.6 to 85.6 | 89.7 to 89.7 | 90.7 to 90.6 | 83.3 to 83.3 |
 | ota2_ph2_cm_pm (deg) | 82.9 to 82.9 | 80.3 to 80.3 | 74.2 to 74.1 | 84.2 to 84.2 |
 | held offsets (mV) | -5.3, +5.5, +3.5, -1.0 | -1.3, +7.4, +0.7, -1.7 | -1.9, +6.3, -0.3, -2.2 | -8.6, +4.8, +7.7, +1.0 |
+
+The swing rows, with the phase-1 offset that the swing bench held (before, the two sides were
+equal by construction). These after-figures came from a first version of the bench whose loop fed
+the sink gates through 1 Gohm. At ff_cold that version needed gmin stepping at every sweep point
+and had not finished after 20 minutes, so the loop now goes through 1 kohm, as before, with a
+switch that opens in the transient. That version was not finished at tt or ff_cold after
+15 minutes, and ss_cold was not run after the change at all: the swing bench's run time is open.
+
+| row | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| ota1_swing_high (V) | 0.431 to 0.420 | 0.379 to 0.378 | 0.458, not run after | 0.462, not finished after |
+| ota1_swing_low (V) | 0.431 to 0.431 | 0.379 to 0.380 | 0.458, not run after | 0.462, not finished after |
+| held offset (mV) | -5.2 | -1.2 | not run | -8.4 |
+
+The transient costs time. Under the load of this machine an OTA loop-gain run took 45 to 140 s
+against 12 to 19 s before, and a swing run about 8 minutes at tt against 3 to 5 minutes, because
+the swing sweep now solves the loop fixture at every point as well. The fault check that reruns
+ota1_ph1 at every corner pays the same.
