@@ -137,6 +137,28 @@ in the README's results table or in the design notes.
      - Each block's shortest bench was run at eight crossed corners (design notes). Nothing
        failed.
      - ``make review-crossed`` (benches/crossed.toml), run outside CI.
+   * - 16
+     - Under mismatch int1's start-up CM error read 15.1 to 27.3 mV over eight samples at ff_cold,
+       against 20 mV. The sink gates on cmfb (about 0.5 pF) take charge from each 106 fF CMFB pair
+       whenever cmfb moves, and the small vbcm replica's own mismatch shifts both integrators'
+       CM together.
+     - Breaks the start-up rows under mismatch
+     - The vbcm replica has four times its fingers at the same current density, which halves its
+       mismatch spread: 13.2 to 18.1 mV over the same samples. The charge-sharing part (14.8 mV at
+       ff_cold without mismatch) needs larger CMFB capacitors, for which the drawn array has no
+       room, and stays open.
+     - Own rows int1_startup_mismatch and int2_startup_mismatch, eight samples at tt and ff_cold.
+   * - 17
+     - The gain, phase-margin and swing benches held each OTA's output CM exactly on vcmi, where
+       the SC CMFB leaves it 1 to 9 mV off and differently in each phase, and the swing bench
+       subtracted a fixed 0.7 V.
+     - Margins read at a common mode the circuit never reaches
+     - The loop fixture runs eight clock cycles with the clock generator before its operating
+       point and holds each OTA at vcmi plus its own offset in the bench's phase. The swing bench
+       reads against the vcmi pin, but still holds its CM on vcmi: on the fixture its DC sweep
+       took over 20 minutes at ff_cold. That part is open.
+     - The ota1_ph1, ota1_ph2, ota2_ph1 and ota2_ph2 benches at every corner, which print the
+       held offsets; the swing bench.
    * - 20
      - The model referred all noise to the input with one factor, (1 - beta) Cint/Cs, which read
        int1's noise as 672 uV a sample at tt where the charge left on the virtual ground gives

@@ -813,10 +813,11 @@ The fixture's offsets agree with the start-up bench: at ff_cold they read -8.6 a
 int1 at the end of phases 1 and 2 and +7.7 and +1.0 mV for int2, against -8.6, +3.2, +7.1 and
 +0.7 mV in the start-up window.
 
-The swing bench puts its own OTA1 on the loop fixture, takes the phase-1 offset from the same
-transient, and reads each side against the vcmi pin's voltage rather than a fixed 0.7 V. Its
-sweep now covers +-3 mV, which still holds the -6 dB points (at most +-0.9 mV) with margin and
-leaves out the saturated points that cost most of its time.
+The swing bench was first put on the loop fixture in the same way (see the end of this section),
+but it could not be run in CI's time, so it keeps its own small circuit with the CM held on vcmi.
+It now reads each side against the vcmi pin's voltage rather than a fixed 0.7 V, and its sweep
+covers +-3 mV, which still holds the -6 dB points (at most +-0.9 mV) with margin and leaves out
+the saturated points that cost most of its time.
 
 The rows before and after, at the four corners (schematic cells around the extracted int1; before
 from the benches of commit 7cca312, after from these benches with the larger vbcm replica), and
@@ -838,20 +839,21 @@ the offsets that the bench loop now holds (int1 at the end of phase 1 and 2, the
 | ota2_ph2_cm_pm (deg) | 82.9 to 82.9 | 80.3 to 80.3 | 74.2 to 74.1 | 84.2 to 84.2 |
 | held offsets (mV) | -5.3, +5.5, +3.5, -1.0 | -1.3, +7.4, +0.7, -1.7 | -1.9, +6.3, -0.3, -2.2 | -8.6, +4.8, +7.7, +1.0 |
 
-The swing rows, with the phase-1 offset that the swing bench held (before, the two sides were
-equal by construction). These after-figures came from a first version of the bench whose loop fed
+The swing rows were first read on the loop fixture, with the phase-1 offset held (before, the two
+sides were equal by construction). These figures came from a version of the bench whose loop fed
 the sink gates through 1 Gohm. At ff_cold that version needed gmin stepping at every sweep point
-and had not finished after 20 minutes, so the loop now goes through 1 kohm, as before, with a
-switch that opens in the transient. That version was not finished at tt or ff_cold after
-15 minutes, and ss_cold was not run after the change at all: the swing bench's run time is open.
+and had not finished after 20 minutes. A version with the loop through 1 kohm and a switch that
+opens in the transient had not finished at tt or ff_cold after 15 minutes, and a higher DC
+iteration limit (itl2 = 500) did not stop the gmin stepping. The swing bench therefore went back
+to its own circuit, so its CM target is still vcmi and its two sides are still equal by
+construction. The held phase-1 offsets (-1.3 to -8.6 mV over the corners) show how far the real
+CM sits from that target. Taking the offset into the swing bench without the fixture is open.
 
 | row | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| ota1_swing_high (V) | 0.431 to 0.420 | 0.379 to 0.378 | 0.458, not run after | 0.462, not finished after |
-| ota1_swing_low (V) | 0.431 to 0.431 | 0.379 to 0.380 | 0.458, not run after | 0.462, not finished after |
+| ota1_swing_high on the fixture (V) | 0.431 to 0.420 | 0.379 to 0.378 | not run | not finished |
+| ota1_swing_low on the fixture (V) | 0.431 to 0.431 | 0.379 to 0.380 | not run | not finished |
 | held offset (mV) | -5.2 | -1.2 | not run | -8.4 |
 
 The transient costs time. Under the load of this machine an OTA loop-gain run took 45 to 140 s
-against 12 to 19 s before, and a swing run about 8 minutes at tt against 3 to 5 minutes, because
-the swing sweep now solves the loop fixture at every point as well. The fault check that reruns
-ota1_ph1 at every corner pays the same.
+against 12 to 19 s before. The fault check that reruns ota1_ph1 at every corner pays the same.
