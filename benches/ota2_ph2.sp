@@ -3,7 +3,7 @@ OTA2 loop gain, phase-2 switch state and load
 .control
 set cm_settle
 .endc
-.include loop_circuit.spice
+.include loop_settle.spice
 .control
 set ota = 2
 .endc
