@@ -857,3 +857,16 @@ CM sits from that target. Taking the offset into the swing bench without the fix
 
 The transient costs time. Under the load of this machine an OTA loop-gain run took 45 to 140 s
 against 12 to 19 s before. The fault check that reruns ota1_ph1 at every corner pays the same.
+
+The clocked fixture first replaced the plain one in every bench that includes it, and that
+included the model benches' benches/model_blocks.sp, which runs in every model_sndr, model_agree
+and model_count run (72 times in CI). With the clock generator in the netlist each of its
+operating points fell back to gmin stepping, and model_blocks went from 37 to 176 CPU seconds at
+ff_cold (mismatch sample 1). The first clean-clone CI run of this change (commit d845989) was
+stopped after 37 minutes, still in its spec check, with model_count runs of 200 to 690 s. The
+fixture is now split in three files: benches/loop_core.spice holds the circuit, the probes and
+the bench CM loops, benches/loop_circuit.spice adds the held levels through 50 ohm for the model
+benches, and benches/loop_settle.spice adds the clock generator, the hand-over switches and the
+transient for the OTA benches. On the split fixture model_blocks took 34 CPU seconds at ff_cold and
+printed the same noise parts as the plain fixture to four digits, and ota1_ph1 at tt gave the
+same 63.874 dB, 75.42 and 92.91 degrees as before the split.
