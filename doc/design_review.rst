@@ -212,8 +212,8 @@ in the README's results table or in the design notes.
        not say it shows beta A.
      - Missing information
      - Each was rewritten. The datasheet's pin table gives each pin's load and source from the
-       power bench's pin currents, and the loop-gain plot names beta A and marks each corner's
-       phase margin.
+       power bench's pin currents, and the loop-gain plot script names beta A and marks each
+       corner's phase margin (the committed image predates it until ``make plots`` is run again).
      - The power bench (pin currents at tt), ``make plots``.
    * - 26
      - CI on a clean clone took 25 minutes and 161 CPU-minutes with int1 alone extracted, and

@@ -39,9 +39,11 @@ and signed off from its extracted netlist: every row below that involves int1 si
 capacitance-only extraction of the layout, and the other five cells are schematics with junction
 areas and the estimated wires of the top cell. signoff labels such a row "met on the schematic",
 because not every cell of its bench is drawn. Model rows run the real-number model with block
-parameters simulated in the same run. The figures were made by the sign-off runs inside `make
-test` in a clean clone of commit ab050bb (`.ci/run`, 40 passed, 0 failed). A range gives the spread over
-the mismatch samples, and the rows from ota1_swing_high on are the project's own.
+parameters simulated in the same run, and the self-test rows run the whole modulator with the
+controller's RTL in ngspice through d_cosim. The figures were made by the sign-off runs inside
+`make test` in a clean clone of commit {{COMMIT}} (`.ci/run`, {{PASSFAIL}}). A range gives the spread
+over the mismatch samples, and the rows from ota1_swing_high on are the project's own. The density
+counts are known to about one decision (design notes, "Step control of the long transients").
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
@@ -88,9 +90,10 @@ the mismatch samples, and the rows from ota1_swing_high on are the project's own
 | startup_late_clock_int2 | at most 20 mV | 3.42 | 4.78 | 4.96 | 13.9 | schematic int2, extracted int1 beside it |
 | offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.76 | -8.83 to 3.09 | -8.93 to 3.28 | -9.84 to 2.43 | extracted int1, schematic comparator |
 
-The SNDR row is out of reach for this loop at OSR 32 (the ideal loop gives 55.15 dB on the
-bench's tone and FFT) and stays in `signoff/pending` with its reason; CI prints that list. The
-three recorded attempts are in the design notes.
+The SNDR row is out of reach for this loop at OSR 32: the ideal loop's median over 16 noise seeds
+is 55.16 dB on the bench's tone and FFT, and the model's median is {{SNDR_RANGE}} dB over the
+corners. It stays in `signoff/pending` with its reason, and CI prints that list. The three
+recorded attempts are in the design notes.
 
 ![caudsm_int1 layout](doc/caudsm_int1_layout.png)
 
@@ -124,11 +127,17 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 `signoff run` on every configuration in `signoff/`, and ends with a line `N passed, N failed`.
 signoff/caudsm.toml runs first, with -j of one and a half times the cores, and
 signoff/caudsm_int1.toml starts once the first has finished its spec check, so that it runs
-beside the planted faults. In a clean clone on 8 cores, commit ab050bb took 25.4 minutes (161
-CPU-minutes): 19 minutes in the spec check and 6 in the faults, with the analog configuration
-inside them. Most of the time goes to the eight 160-cycle runs of the whole modulator (the
-density row and model_agree) and the 64 offset runs of model_count (with and without the
-input-finger fault), all with int1 extracted. The design notes give the earlier timings.
+beside the planted faults. In a clean clone on 8 cores, commit {{COMMIT}} took {{CI_MIN}} minutes of
+wall time and {{CI_CPU}} CPU-minutes (user plus system of `time bash .ci/run`). {{CI_VERDICT}}
+
+Most of the time goes to the whole-modulator transients with int1 extracted: the density row,
+model_agree and the self-test path at every corner (160 to 186 cycles each), the start-up bench
+with its mismatch samples, and the 64 offset runs of model_count (with and without the
+input-finger fault). The density run at tt takes 1.60 CPU-seconds a clock cycle (261 s for its
+163 cycles) with its step control, against 3.50 s a cycle with ngspice's defaults and a 1 ns
+step, both measured on dc_density at tt beside two or three other simulations on the 8-core
+machine. The design notes ("Step control of the long transients") give the settings, what each
+gave, and the earlier CI timings.
 
 Other targets:
 
@@ -163,7 +172,7 @@ Other targets:
 | clk | in | 16 MHz, 50 % | phase 1 while high |
 | en | in | logic | low: bias off; after it rises, 12 cycles of common-mode reset |
 | st_short | in | logic | high: the first integrator samples vcm |
-| dout | out | logic | the comparator's decision, valid 8 ns after the clock rises |
+| dout | out | logic | the comparator's decision, changes 1.9 to 4.4 ns after the clock rises and holds until the next rise |
 | vdda, vssa, vddd, vssd | supply | 1.62 to 1.98 V | analog and digital supplies |
 
 ## Where things are

@@ -104,7 +104,7 @@ schematics.
 ## Performance
 
 Every row of the specification and the project's own rows, from the sign-off of the clean-clone
-CI run named below. The first integrator's settling row is also judged in its own analog
+CI run of commit {{COMMIT}}. The first integrator's settling row is also judged in its own analog
 configuration (signoff/caudsm_int1.toml), on the same extraction, with the same figures.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
@@ -267,7 +267,9 @@ The first integrator's settling error after the first integrating phase, with th
 
 ![OTA1 loop gain](ota1_loop_gain.png)
 
-OTA1's differential loop gain and phase in the integrating phase, at each corner.
+OTA1's differential loop gain, beta A, and its phase in the integrating phase, at each corner. This
+image is still the one made on commit ab050bb. The plot script now labels the curves beta A and
+marks each corner's crossover and phase margin, and the next `make plots` will draw them.
 
 ![caudsm_int1 layout](caudsm_int1_layout.png)
 
@@ -275,22 +277,27 @@ The drawn first integrator, 276 x 134 um: the OTA, the capacitor array and the s
 
 ## Unmet and open
 
-The SNDR row (56 dB) is not met, and it can't be met by this loop at OSR 32. The ideal loop gives
-55.15 dB on the bench's tone and FFT, and the model gives 53.56 to 54.96 dB over the corners in
-the run above (53.56 dB at tt is the worst). Three attempts at ss_hot in an earlier run are
-recorded in the design notes: halving the thermal noise power and removing the noise altogether
-both leave the model near the ideal loop's 55.1 dB. The 60 dB stretch row is further out. The
-0.05 % settling stretch row is missed at ss_cold (0.0765 %).
+The SNDR row (56 dB) is not met, and it can't be met by this loop at OSR 32. The ideal loop's
+median over 16 noise seeds is 55.16 dB on the bench's tone and FFT, and the model's median is
+{{SNDR_RANGE}} dB over the corners in the run above. Three attempts on the 16-seed median at tt
+are recorded in the design notes: halving the thermal noise power and removing the noise both
+leave the model below the ideal loop. The 60 dB stretch row is further out. The 0.05 % settling
+stretch row is missed at ss_cold ({{SETTLE_SSC}} %).
 
 The settle row of the analog configuration stays on the pending list: signoff judges a row of
 kind analog as met only when every cell of its bench is drawn, and the clock generator, bias, DAC
 and int2 are schematics. The same row is met in the models configuration with int1 extracted.
 
-The thinnest margins are the start-up common mode of int1 at ff_cold (18.6 mV against 20 mV,
-with the clock running or starting late), OTA1's gain at ss_hot (61.4 dB) and, at the crossed
-corners, 60.1 dB at fs, 1.62 V, -40 C. The drawn core has a systematic offset of about -1.3 mV at
-tt, because the tracks of its two halves are not the same length.
+The start-up common mode has the thinnest margin: int1's error under mismatch reaches
+{{STARTUP_MC_MAX}} mV against 20 mV. Most of it comes from the charge that the CMFB capacitor pairs
+share with the sink gates, which needs larger CMFB capacitors than the drawn array has room for
+(design notes, "Output common mode under mismatch"). OTA1's gain is thinnest at ss_hot and, at the
+crossed corners, at fs, 1.62 V, -40 C (60.1 dB in an earlier run). The swing rows are read with the
+output common mode held on vcmi, not where the CMFB leaves it (1 to 9 mV away). The drawn core has
+a systematic offset of about -1.3 mV at tt, because the tracks of its two halves are not the same
+length.
 
-Noise figures are estimates from `.noise`, since ngspice's devices are silent in a transient. The
-model draws each sample's noise from them with fixed seeds, and the SNDR of a single run moves by
-up to 1.5 dB with the seed, because the noise dithers the 1-bit loop's pattern.
+The whole-modulator density counts are reproducible only to about one decision: a 1 % change of
+the simulator's print step moves the count at tt by one. Noise figures are estimates from
+`.noise`, since ngspice's devices are silent in a transient, and the SNDR is the median over 16
+noise seeds because a single seed moves it by about 0.5 dB.
