@@ -525,6 +525,13 @@ took 25.4 minutes in a clean clone (161 CPU-minutes): the spec check 19.0 minute
 6.0. The model's SNDR moved with the offsets' last digits (tt from 54.03 to 53.56 dB), as the
 noise seeds move it (see the SNDR section).
 
+With the repairs of the landed design's review in (the self-test path on transistors, the
+start-up mismatch samples, the block decks in every model_count run and the clocked OTA benches),
+commit {{COMMIT}} took {{CI_MIN}} minutes in a clean clone on 8 cores and {{CI_CPU}} CPU-minutes,
+over the 30 minutes and 180 CPU-minutes that CI is meant to keep to, although the whole-modulator
+decks and the offset deck now run about twice as fast (see "Step control of the long
+transients"). The run's verdict line was `{{PASSFAIL}}`.
+
 ## dout taken on the falling edge
 
 This replaces the capture and the input delay described under "Self-test controller" above. The
