@@ -143,10 +143,11 @@ in the README's results table or in the design notes.
        whenever cmfb moves, and the small vbcm replica's own mismatch shifts both integrators'
        CM together.
      - Breaks the start-up rows under mismatch
-     - The vbcm replica has four times its fingers at the same current density, which halves its
-       mismatch spread: 13.2 to 18.1 mV over the same samples. The charge-sharing part (14.8 mV at
-       ff_cold without mismatch) needs larger CMFB capacitors, for which the drawn array has no
-       room, and stays open.
+     - Not fixed. A vbcm replica with four times its fingers halved the mismatch spread (13.2 to
+       18.1 mV over the same samples) but took the late-clock start-up at ff_cold to 26.8 mV and
+       was taken back. The charge-sharing part needs larger CMFB capacitors, for which the drawn
+       array has no room. int1_startup_mismatch stays pending with the attempts in the design
+       notes.
      - Own rows int1_startup_mismatch and int2_startup_mismatch, eight samples at tt and ff_cold.
    * - 17
      - The gain, phase-margin and swing benches held each OTA's output CM exactly on vcmi, where

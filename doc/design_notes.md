@@ -782,6 +782,15 @@ with eight samples at tt and ff_cold. The part of the error that the capacitor p
 sharing sets (14.8 mV of int1's figure at ff_cold without mismatch) is still there, and it is the
 next thing to fix.
 
+The larger replica was taken back after the first full CI run with it (commit c347313): the
+late-clock start-up row read 26.8 mV at int1 at ff_cold, against 20 mV and against 18.6 mV with
+the small replica. The larger diode puts four times the capacitance on vbcm, and with the clock
+starting 0.5 us after en it has not settled when the reset ends; that was not run before the
+change. The bias cell is therefore the one of commit 7cca312 again, and int1_startup_mismatch
+stays on the pending list with the attempts above (switch width, early phases, CMFB capacitors
+twice the area, 500 fF on cmfb, sink length, and the larger replica). int2_startup_mismatch is met
+with the small replica (6.7 to 15.3 mV at ff_cold in the samples above).
+
 Without mismatch the locked start-up rows read as follows before and after the change (startup
 bench, extracted int1). The worst corner moved from 18.6 to 15.5 mV, but int1 got worse at both
 slow corners, where its phase-2 mean now reads +7.1 mV (ss_hot) and +6.1 mV (ss_cold). Why the
