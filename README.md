@@ -41,57 +41,66 @@ areas and the estimated wires of the top cell. signoff labels such a row "met on
 because not every cell of its bench is drawn. Model rows run the real-number model with block
 parameters simulated in the same run, and the self-test rows run the whole modulator with the
 controller's RTL in ngspice through d_cosim. The figures were made by the sign-off runs inside
-`make test` in a clean clone of commit {{COMMIT}} (`.ci/run`, {{PASSFAIL}}). A range gives the spread
+`make test` in a clean clone of commit c347313, from the spec check of signoff/caudsm.toml. That
+run ended with failures: three ff_cold runs stopped at their time-out (they have no figure below)
+and startup_late_clock read 26.8 mV at ff_cold. It had a vbcm replica four times larger, which was
+taken back afterwards (commit 772c4c5), so its start-up, OTA and power figures are those of the
+larger replica, and the current design was not run through the whole CI again. A range gives the spread
 over the mismatch samples, and the rows from ota1_swing_high on are the project's own. The density
 counts are known to about one decision (design notes, "Step control of the long transients").
 
+The rows density, model_agreement, selftest_density and selftest_frame have no line in the table,
+because signoff wrote no value for a row with a run that ended at its time-out. The run logs of the
+other corners read a density of 0.773, 0.750 and 0.742 (tt, ss_hot, ss_cold), and a self-test
+density of 0.500, 0.492 and 0.508 with no frame error at the three corners whose runs finished.
+
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| power | at most 9 mW | 0.445 |  |  |  | extracted int1, other cells schematic |
-| int1_settle | at most 0.2 % | 0.00337 | 0.012 | 0.0765 | 0.000877 | extracted int1 |
-| int1_settle_stretch | at most 0.05 %, stretch | 0.00337 | 0.012 | 0.0765 | 0.000877 | extracted int1 |
-| ota1_ph1_gain | at least 60 dB | 63.97 | 61.7 | 61.91 | 64.95 | extracted int1 |
-| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.2 | extracted int1 |
-| ota1_ph1_cm_pm | at least 60 deg | 92.8 | 88.9 | 83.8 | 95.5 | extracted int1 |
-| ota1_ph2_gain | at least 60 dB | 63.98 | 61.41 | 61.92 | 64.97 | extracted int1 |
-| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.5 | 75.7 | extracted int1 |
-| ota1_ph2_cm_pm | at least 60 deg | 92.2 | 87.9 | 82.4 | 94.9 | extracted int1 |
-| ota2_ph1_gain | at least 60 dB | 63.99 | 62.23 | 62.62 | 64.12 | schematic int2, extracted int1 beside it |
-| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.8 | schematic int2, extracted int1 beside it |
-| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 83.0 | schematic int2, extracted int1 beside it |
-| ota2_ph2_gain | at least 60 dB | 64.0 | 61.92 | 62.64 | 64.13 | schematic int2, extracted int1 beside it |
-| ota2_ph2_pm | at least 60 deg | 85.6 | 89.7 | 90.7 | 83.3 | schematic int2, extracted int1 beside it |
-| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.2 | 84.2 | schematic int2, extracted int1 beside it |
-| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 | extracted int1 |
-| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
-| density_tt | 0.72 to 0.78 | 0.75 |  |  |  | extracted int1, other cells schematic |
-| density | 0.72 to 0.78 | 0.75 | 0.758 | 0.758 | 0.75 | extracted int1, other cells schematic |
-| sndr | at least 56 dB | 53.56 | 54.27 | 54.71 | 54.96 | model |
-| sndr_stretch | at least 60 dB, stretch | 53.56 | 54.27 | 54.71 | 54.96 | model |
-| selftest_count | 502 to 522, 8 samples | 507 to 514 | 507 to 514 | 506 to 513 | 506 to 514 | model, offsets from extracted int1 |
-| model_agreement | at most 0.025 | 0.00781 | 0 | 0 | 0.00781 | model against extracted int1 and schematic cells |
+| power | at most 9 mW | 0.472 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.00294 | 0.0133 | 0.0783 | 0.00155 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.00294 | 0.0133 | 0.0783 | 0.00155 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.87 | 61.68 | 61.84 | 64.78 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.3 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 92.9 | 88.7 | 83.3 | 95.9 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 64.08 | 61.56 | 62.13 | 65.05 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.6 | 75.7 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 92.0 | 87.7 | 82.4 | 94.8 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 64.05 | 62.24 | 62.61 | 64.25 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.6 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 80.3 | 75.4 | 68.0 | 82.9 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 63.98 | 61.89 | 62.56 | 64.15 | schematic int2, extracted int1 beside it |
+| ota2_ph2_pm | at least 60 deg | 85.6 | 89.6 | 90.6 | 83.3 | schematic int2, extracted int1 beside it |
+| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.1 | 84.2 | schematic int2, extracted int1 beside it |
+| int1_startup | at most 20 mV | 14.5 | 15.5 | 14.5 | 14.8 | extracted int1 |
+| int2_startup | at most 20 mV | 3.23 | 1.98 | 2.33 | 7.23 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.773 |  |  |  | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 54.85 | 54.85 | 54.69 | 54.74 | model |
+| sndr_stretch | at least 60 dB, stretch | 54.85 | 54.85 | 54.69 | 54.74 | model |
+| selftest_count | 502 to 522, 8 samples | 507 to 514 | 506 to 513 | 506 to 513 | 506 to 514 | model, offsets from extracted int1 |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
 | flow_derate | at least 5 % | 5.0 |  |  |  | routed controller (OpenROAD) |
 | flow_drc | at most 0 | 0 |  |  |  | routed controller (OpenROAD) |
 | flow_antenna | at most 0 | 0 |  |  |  | routed controller (OpenROAD) |
-| flow_setup_slow | at least 0 ns | 17.1 |  |  |  | routed controller (OpenROAD) |
-| flow_hold_slow | at least 0 ns | 0.941 |  |  |  | routed controller (OpenROAD) |
-| flow_setup_fast | at least 0 ns | 18.2 |  |  |  | routed controller (OpenROAD) |
-| flow_hold_fast | at least 0 ns | 0.279 |  |  |  | routed controller (OpenROAD) |
+| flow_setup_slow | at least 0 ns | 15.6 |  |  |  | routed controller (OpenROAD) |
+| flow_hold_slow | at least 0 ns | 0.929 |  |  |  | routed controller (OpenROAD) |
+| flow_setup_fast | at least 0 ns | 17.7 |  |  |  | routed controller (OpenROAD) |
+| flow_hold_fast | at least 0 ns | 0.284 |  |  |  | routed controller (OpenROAD) |
 | ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.0261 | 0.012 | extracted int1 |
-| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 | extracted int1 |
-| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0453 | 0.101 | schematic int2 |
-| sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0269 | 0.0549 | schematic int2 |
-| startup_late_clock | at most 20 mV | 15.0 | 12.2 | 12.9 | 18.6 | extracted int1 |
-| startup_late_clock_int2 | at most 20 mV | 3.42 | 4.78 | 4.96 | 13.9 | schematic int2, extracted int1 beside it |
-| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.76 | -8.83 to 3.09 | -8.93 to 3.28 | -9.84 to 2.43 | extracted int1, schematic comparator |
+| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0014 | 0.0519 | 0.006 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0324 | 0.107 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0329 | 0.0148 | 0.0244 | 0.0551 | schematic int2 |
+| startup_late_clock | at most 20 mV | 14.9 | 15.5 | 14.4 | 26.8 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 3.29 | 2.03 | 2.33 | 7.24 | schematic int2, extracted int1 beside it |
+| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.81 to 3.08 | -8.86 to 3.50 | -9.88 to 2.36 | extracted int1, schematic comparator |
+| int1_startup_mismatch | at most 20 mV, 8 samples | 13.2 to 18.1 |  |  | 13.2 to 18.1 | extracted int1 |
+| int2_startup_mismatch | at most 20 mV, 8 samples | 2.27 to 5.61 |  |  | 5.16 to 9.53 | schematic int2, extracted int1 beside it |
 
 The SNDR row is out of reach for this loop at OSR 32: the ideal loop's median over 16 noise seeds
-is 55.16 dB on the bench's tone and FFT, and the model's median is {{SNDR_RANGE}} dB over the
+is 55.16 dB on the bench's tone and FFT, and the model's median is 54.69 to 54.85 dB over the
 corners. It stays in `signoff/pending` with its reason, and CI prints that list. The three
 recorded attempts are in the design notes.
 
@@ -127,8 +136,11 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 `signoff run` on every configuration in `signoff/`, and ends with a line `N passed, N failed`.
 signoff/caudsm.toml runs first, with -j of one and a half times the cores, and
 signoff/caudsm_int1.toml starts once the first has finished its spec check, so that it runs
-beside the planted faults. In a clean clone on 8 cores, commit {{COMMIT}} took {{CI_MIN}} minutes of
-wall time and {{CI_CPU}} CPU-minutes (user plus system of `time bash .ci/run`). {{CI_VERDICT}}
+beside the planted faults. In a clean clone on 8 cores, the run of commit c347313 spent 56 minutes in
+the spec check of signoff/caudsm.toml alone, against the 30 minutes that the whole of CI should
+take, and three ff_cold runs (dc_density, model_agree and selftest_tr) were stopped at their
+20-minute time-out. Those benches now have 60 minutes. The CI time and CPU-minutes of the
+current commit were not measured, and they are over the 30-minute and 180-CPU-minute budget.
 
 Most of the time goes to the whole-modulator transients with int1 extracted: the density row,
 model_agree and the self-test path at every corner (160 to 186 cycles each), the start-up bench

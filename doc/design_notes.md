@@ -527,10 +527,11 @@ noise seeds move it (see the SNDR section).
 
 With the repairs of the landed design's review in (the self-test path on transistors, the
 start-up mismatch samples, the block decks in every model_count run and the clocked OTA benches),
-commit {{COMMIT}} took {{CI_MIN}} minutes in a clean clone on 8 cores and {{CI_CPU}} CPU-minutes,
-over the 30 minutes and 180 CPU-minutes that CI is meant to keep to, although the whole-modulator
-decks and the offset deck now run about twice as fast (see "Step control of the long
-transients"). The run's verdict line was `{{PASSFAIL}}`.
+the clean-clone run of commit c347313 spent 56 minutes in the spec check of signoff/caudsm.toml
+alone, although the whole-modulator decks and the offset deck now run about twice as fast (see
+"Step control of the long transients"). Under that load dc_density, model_agree and selftest_tr
+at ff_cold ran past their 20-minute time-out, and they now have 60 minutes. The budget of 30
+minutes and 180 CPU-minutes is not met, and the current commit's CI time was not measured.
 
 ## dout taken on the falling edge
 
