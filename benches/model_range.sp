@@ -9,18 +9,19 @@ ven en 0 {vdd}
 xbias ibias en vcmi vbp vbpc vbnc vbn vbcm vdda vssa caudsm_bias
 
 * Virtual grounds driven 6 mV past each OTA's own offset, well past the linear range. With fb = 1
-* they follow a twentieth of the output instead, which finds the offset. Bench loops hold each output
-* CM on vcmi.
+* they follow half of the output instead, which finds the offset: half keeps the output inside its
+* range for offsets up to about 0.25 V, such as the planted input-finger fault's 52 mV, where a
+* twentieth did not balance. Bench loops hold each output CM on vcmi.
 .param overdrive1=0 overdrive2=0 fb=1
-evg1p vg1p 0 vol='v(vcmi) + overdrive1/2 + fb*0.05*(v(y1p) - v(y1n))'
-evg1n vg1n 0 vol='v(vcmi) - overdrive1/2 - fb*0.05*(v(y1p) - v(y1n))'
+evg1p vg1p 0 vol='v(vcmi) + overdrive1/2 + fb*0.5*(v(y1p) - v(y1n))'
+evg1n vg1n 0 vol='v(vcmi) - overdrive1/2 - fb*0.5*(v(y1p) - v(y1n))'
 ecm1 cm1x 0 vol='v(vbcm) + 20*((v(y1p) + v(y1n))/2 - v(vcmi))'
 rcm1 cmfb1 cm1x 1k
 xint1 vcm vcm vcm vcmi cs1bp cs1bn tp1p tp1n vg1p vg1n y1p y1n y1p y1n cmfb1 c1ap c1an c1bp c1bn
 + vbp vbpc vbnc vbn vbcm hi lo hi lo lo hi lo hi hi lo lo hi lo hi vdda vssa caudsm_int1_wl
 
-evg2p vg2p 0 vol='v(vcmi) + overdrive2/2 + fb*0.05*(v(y2p) - v(y2n))'
-evg2n vg2n 0 vol='v(vcmi) - overdrive2/2 - fb*0.05*(v(y2p) - v(y2n))'
+evg2p vg2p 0 vol='v(vcmi) + overdrive2/2 + fb*0.5*(v(y2p) - v(y2n))'
+evg2n vg2n 0 vol='v(vcmi) - overdrive2/2 - fb*0.5*(v(y2p) - v(y2n))'
 ecm2 cm2x 0 vol='v(vbcm) + 20*((v(y2p) + v(y2n))/2 - v(vcmi))'
 rcm2 cmfb2 cm2x 1k
 xint2 vcmi vcmi vcm vcmi c2ap c2an c2bp c2bn tp2p tp2n vg2p vg2n y2p y2n y2p y2n cmfb2 c2cap c2can c2cbp c2cbn
