@@ -887,3 +887,12 @@ benches, and benches/loop_settle.spice adds the clock generator, the hand-over s
 transient for the OTA benches. On the split fixture model_blocks took 34 CPU seconds at ff_cold and
 printed the same noise parts as the plain fixture to four digits, and ota1_ph1 at tt gave the
 same 63.874 dB, 75.42 and 92.91 degrees as before the split.
+
+## Range deck against the planted offset
+
+The clean-clone run of commit c347313 ended after 78 minutes (456 CPU-minutes) with one planted
+fault not caught: under the input-finger fault 14 of the 32 model_count runs stopped in
+benches/model_range.sp, whose offset search fed a twentieth of the output back to the virtual
+grounds, so OTA1's 52 mV offset needed about 1 V of output and the check that the output had
+balanced failed. The search now feeds back half of the output. On that fault's tt sample 1 it
+balanced at 52.2 mV with both output limits at 1.18 V. The full fault check was not run again.
