@@ -137,7 +137,7 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 signoff/caudsm.toml runs first, with -j of one and a half times the cores, and
 signoff/caudsm_int1.toml starts once the first has finished its spec check, so that it runs
 beside the planted faults. In a clean clone on 8 cores, the run of commit c347313 took 78 minutes and
-456 CPU-minutes, 56 of them minutes in the spec check of signoff/caudsm.toml, against the 30
+456 CPU-minutes, with 56 minutes in the spec check of signoff/caudsm.toml, against the 30
 minutes and 180 CPU-minutes that the whole of CI should take, and three ff_cold runs (dc_density, model_agree and selftest_tr) were stopped at their
 20-minute time-out. Those benches now have 60 minutes. The CI time and CPU-minutes of the
 current commit were not measured, and they are over the 30-minute and 180-CPU-minute budget.
