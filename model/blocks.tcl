@@ -330,13 +330,13 @@ proc blocks::offsets {} {
 }
 
 # Compile a model testbench with Icarus and run it with the given plusargs
-proc blocks::run_model {testbench plusargs {sources {}}} {
+proc blocks::run_model {testbench plusargs {sources {}} {options {}}} {
     variable root
     set folder [folder]
     set binary [file join $folder [file rootname [file tail $testbench]].vvp]
     set files [list [file join $root model caudsm_model.sv] [file join $root $testbench]]
     foreach source $sources { lappend files [file join $root $source] }
-    if {[catch {exec iverilog -g2012 -o $binary {*}$files 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 {*}$options -o $binary {*}$files 2>@1} message]} {
         error "iverilog failed on $testbench: $message"
     }
     set command [list vvp -n $binary]
