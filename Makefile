@@ -11,9 +11,9 @@ JOBS ?= $(shell nproc)
 
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout layout-png density sndr ctrl flow plots tables test check caps ota-char review-startup review-timing review-swing review-crossed clean
+.PHONY: all netlist layout extraction layout-png density sndr ctrl flow plots tables test check caps ota-char review-startup review-timing review-swing review-crossed clean
 
-all: netlist layout
+all: netlist layout extraction
 
 # leaf netlists from the schematics
 netlist: $(NETLISTS)
@@ -35,16 +35,29 @@ $(BUILD)/layout/caudsm_int1.gds: $(wildcard layout/*.tcl)
 	@grep 'caudsm_int1:' $(@D)/magic.log
 	@test -s $@ || { echo "magic wrote no $@"; tail -20 $(@D)/magic.log; exit 1; }
 
+# Join int1's parallel fingers in signoff's own extraction, which the configurations simulate in
+# place of Magic's one device a finger: it holds a third of the whole modulator's transistors.
+EXTRACTED := $(BUILD)/extracted/caudsm_int1_joined.spice
+
+extraction: $(EXTRACTED)
+
+$(EXTRACTED): $(BUILD)/layout/caudsm_int1.gds $(NETLISTS) scripts/join_fingers.tcl
+	@mkdir -p $(@D)
+	rm -f $(BUILD)/extracted/caudsm_int1.spice $@
+	signoff extract signoff/caudsm_int1.toml caudsm_int1 > $(@D)/extract.log 2>&1 || { tail -20 $(@D)/extract.log; exit 1; }
+	@test -s $(BUILD)/extracted/caudsm_int1.spice || { echo "signoff extract wrote no caudsm_int1.spice"; exit 1; }
+	tclsh scripts/join_fingers.tcl $(BUILD)/extracted/caudsm_int1.spice $@
+
 # the layout picture in the README
 layout-png: layout
 	$(PYTHON_EXE) scripts/render_layout.py $(BUILD)/layout/caudsm_int1.gds doc/caudsm_int1_layout.png
 
 # the whole modulator at tt, printing its ones density
-density: netlist layout
+density: netlist layout extraction
 	signoff sim $(CONFIG) dc_density --corner tt
 
 # the model's SNDR at tt, beside the ideal loop's
-sndr: netlist layout
+sndr: netlist layout extraction
 	signoff sim $(CONFIG) model_sndr --corner tt
 
 # the self-test controller: reset test, bench and flow
@@ -56,7 +69,7 @@ flow:
 	tclsh flow/ctrl_flow.tcl
 
 # datasheet plots: data at the four corners, then gnuplot
-plots: netlist layout
+plots: netlist layout extraction
 	signoff sim benches/plots.toml plot_data --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out $(BUILD)/plots
 	tclsh scripts/plots.tcl $(BUILD)/plots/spec/plot_data doc
 
@@ -66,7 +79,7 @@ tables:
 	tclsh scripts/datasheet_table.tcl model $(BUILD)/signoff/caudsm/spec/model_sndr
 
 # script tests, then every sign-off configuration, with a closing count
-test: netlist layout
+test: netlist layout extraction
 	tclsh tests/run_all.tcl
 
 check: test
@@ -81,17 +94,17 @@ ota-char: netlist
 	tclsh scripts/ota_char_collect.tcl $(BUILD)/ota_char/spec data/ota_char.txt
 
 # runs asked for by the design review; their results are recorded in the design notes
-review-startup: netlist layout
+review-startup: netlist layout extraction
 	signoff sim $(CONFIG) startup_late_clock --out $(BUILD)/review_startup -j $(JOBS)
 
 review-timing: netlist
 	signoff sim $(REVIEW) timing --corner ff_cold,ss_cold --out $(BUILD)/review_timing -j $(JOBS)
 
-review-swing: netlist layout
+review-swing: netlist layout extraction
 	signoff sim $(CONFIG) swing --corner tt,ss_hot,ss_cold,ff_cold --out $(BUILD)/review_swing -j $(JOBS)
 
 # each block's shortest bench at the crossed corners, int1 extracted
-review-crossed: netlist layout
+review-crossed: netlist layout extraction
 	for bench in settle ota1_ph1 ota2_ph1 swing sampling startup clkgen_timing cmp_timing; do \
 	  signoff sim benches/crossed.toml $$bench --out $(BUILD)/review_crossed/$$bench -j $(JOBS) || exit 1; \
 	done

@@ -38,11 +38,10 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
 }
 if {$configs eq ""} { incr failed; lappend misses "no sign-off configuration" }
 
-# Start the configuration with the most planted faults first, and each next one once the one
-# before it has finished its spec check. signoff runs the faults last and gives each an equal
-# part of -j, so the input-finger fault's 32 mismatch runs would otherwise go four at a time on
-# an idle machine. -j is one and a half times the cores, which keeps the spec phase's longest
-# runs well inside their time-outs.
+# Start every configuration at once: the one with the most planted faults with -j of the cores,
+# each other one with a quarter of them. The last runs of the first one's spec check leave cores
+# idle, which the smaller configurations fill. More jobs than cores costs CPU time (design notes,
+# "CI time").
 proc fault_count {config} {
     set channel [open $config]
     set count [regexp -all -line {^\[\[fault\]\]} [read $channel]]
@@ -50,18 +49,13 @@ proc fault_count {config} {
     return $count
 }
 
-proc start_next {} {
-    global queue last running cores
-    if {$queue eq ""} { return }
-    set config [lindex $queue 0]
-    set queue [lrange $queue 1 end]
-    set share [expr {max(1, 3*$cores/2)}]
+proc start {config share} {
+    global last running
     puts "== signoff run -j $share $config"
     flush stdout
     set last($config) ""
     if {[catch {open [list | signoff run -j $share $config 2>@1]} pipe]} {
         set last($config) "could not run: $pipe"
-        start_next
         return
     }
     fconfigure $pipe -blocking 0 -buffering line
@@ -69,27 +63,18 @@ proc start_next {} {
     incr running
 }
 
-# Print each line behind its configuration's name, and start the next configuration when this
-# one's spec check reports, or when it ends
+# Print each line behind its configuration's name
 proc take_line {config pipe} {
-    global last running started_next
+    global last running
     if {[gets $pipe line] >= 0} {
         puts "\[[file rootname [file tail $config]]\] $line"
         flush stdout
         if {[string trim $line] ne ""} { set last($config) [string trim $line] }
-        if {![info exists started_next($config)] && [regexp {^\s*(PASS|FAIL|OPEN|N/A)\s+spec\s} $line]} {
-            set started_next($config) 1
-            start_next
-        }
         return
     }
     if {[eof $pipe]} {
         fconfigure $pipe -blocking 1
         catch {close $pipe}
-        if {![info exists started_next($config)]} {
-            set started_next($config) 1
-            start_next
-        }
         incr running -1
     }
 }
@@ -99,7 +84,11 @@ set queue {}
 foreach config $configs { lappend queue [list [fault_count $config] $config] }
 set queue [lmap entry [lsort -integer -decreasing -index 0 $queue] {lindex $entry 1}]
 set running 0
-start_next
+set share $cores
+foreach config $queue {
+    start $config $share
+    set share [expr {max(1, $cores/4)}]
+}
 while {$running > 0} { vwait running }
 
 # the verdict line goes on after its first two words, with the design's name
