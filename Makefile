@@ -44,7 +44,7 @@ extraction: $(EXTRACTED)
 $(EXTRACTED): $(BUILD)/layout/caudsm_int1.gds $(NETLISTS) scripts/join_fingers.tcl
 	@mkdir -p $(@D)
 	rm -f $(BUILD)/extracted/caudsm_int1.spice $@
-	signoff extract signoff/caudsm_int1.toml caudsm_int1 > $(@D)/extract.log 2>&1 || { tail -20 $(@D)/extract.log; exit 1; }
+	signoff extract layout/extract.toml caudsm_int1 > $(@D)/extract.log 2>&1 || { tail -20 $(@D)/extract.log; exit 1; }
 	@test -s $(BUILD)/extracted/caudsm_int1.spice || { echo "signoff extract wrote no caudsm_int1.spice"; exit 1; }
 	tclsh scripts/join_fingers.tcl $(BUILD)/extracted/caudsm_int1.spice $@
 
