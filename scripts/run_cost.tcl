@@ -29,13 +29,21 @@ proc run_folder {pid} {
     return ""
 }
 
+# A process that has ended but not been reaped yet counts as ended
+proc alive {pid} {
+    if {[catch {open /proc/$pid/stat} channel]} { return 0 }
+    set text [read $channel]
+    close $channel
+    expr {![regexp {^\d+ \(.*\) [ZX] } $text]}
+}
+
 # Poll every process once a second until PID ends, keeping each one's last tick count
 proc watch {pid out} {
     set hertz 100
     catch { set hertz [exec getconf CLK_TCK] }
     array set ticks {}
     array set folder {}
-    while {[file exists /proc/$pid]} {
+    while {[alive $pid]} {
         foreach path [glob -nocomplain /proc/\[0-9\]*] {
             set child [file tail $path]
             if {[catch {set channel [open $path/stat]}]} { continue }
@@ -82,12 +90,11 @@ proc table {in} {
     while {[gets $channel line] >= 0} {
         lassign [split $line ,] run seconds
         if {![string is double -strict $seconds]} { error "$in: unreadable line '$line'" }
-        if {![regexp {/signoff/([^/]+)/(.*)/spec/([^/]+)/([^/]+)$} $run -> config phase bench corner]} {
-            if {![regexp {/signoff/([^/]+)/spec/([^/]+)/([^/]+)$} $run -> config bench corner]} {
-                error "$in: unreadable run '$run'"
-            }
-            set phase spec
+        if {![regexp {/signoff/([^/]+)/.*?spec/([^/]+)/([^/]+)$} $run -> config bench corner]} {
+            error "$in: unreadable run '$run'"
         }
+        set phase spec
+        regexp {/faults?/([^/]+)/} $run -> phase
         lappend runs($config|$phase|$bench) $seconds
     }
     close $channel
