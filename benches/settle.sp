@@ -37,8 +37,10 @@ cy2n y2n vssa 15f
 set num_threads=1
 save v(supply) v(y1p) v(y1n) v(p2) v(rst) v(tpp) v(tpn) v(vgp) v(vgn) v(vinp) v(vinn) v(vrefp) v(vrefn)
 
-* normal clock: the first integrating phase after the common-mode reset
-tran 0.1n 840n
+* Normal clock: the first integrating phase after the common-mode reset. Steps of up to 0.25 ns
+* move the error by at most 0.0006 % against 0.1 ns at the four corners, in 0.6 of the CPU time
+* (design notes).
+tran 0.1n 840n 0 0.25n
 let half = 0.5*v(supply)[0]
 meas tran t_rst when v(rst)=$&half fall=1
 meas tran t_start when v(p2)=$&half rise=1 from=$&t_rst
@@ -71,7 +73,7 @@ set vgp_2ns = "$&vgp_2ns"
 let gate = $t_start + 5n
 alterparam tstretch=$&gate
 reset
-tran 0.1n 1.05u
+tran 0.1n 1.05u 0 0.25n
 let yd = v(y1p) - v(y1n)
 let tfin = $t_start + 190n
 meas tran y_final find yd at=$&tfin
