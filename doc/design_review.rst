@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading it against the requirements and working
 concrete cases by hand. A second reading of the plan added row 9. Rows 10 to 15 come from a review
-of the first cut, each found by a run outside the project and repeated here. Rows 16 to 26 come from
+of the first cut, each found by a run outside the project and repeated here. Rows 16 to 28 come from
 a review of the landed design, each repeated here with the shortest run that shows it. Each row gives the
 failing case, how bad it is, the fix, and the test or run that now covers it. Runs named here are
 in the README's results table or in the design notes.
@@ -214,7 +214,7 @@ in the README's results table or in the design notes.
      - Missing information
      - Each was rewritten. The datasheet's pin table gives each pin's load and source from the
        power bench's pin currents, and the loop-gain plot script names beta A and marks each
-       corner's phase margin (the committed image predates it until ``make plots`` is run again).
+       corner's phase margin. The plots were made again on commit e90aeac.
      - The power bench (pin currents at tt), ``make plots``.
    * - 26
      - CI on a clean clone took 25 minutes and 161 CPU-minutes with int1 alone extracted, and
@@ -226,3 +226,23 @@ in the README's results table or in the design notes.
        test found -j above the core count no faster.
      - The README's CI figures and CPU seconds a cycle; the design notes' section on step
        control.
+   * - 27
+     - The locked file named the sndr row's three attempts in sentences where signoff reads the
+       paths of three record files, so the row printed an error in place of its figure.
+     - The row's figure was not reported
+     - One record a file under doc/attempts/, each with its run and command: the ideal loop over
+       73 tones (model/sndr_attempts.tcl), the model as built at the four corners, and the noise
+       halved and removed at ss_cold.
+     - The clean-clone CI run of e90aeac, whose spec check reports sndr as unmet and recorded as
+       out of reach.
+   * - 28
+     - CI on a clean clone of adbad6b took 39.1 minutes and 246.6 CPU-minutes: 32 model_count runs
+       for the input-finger fault alone, 260 single-finger transistors in int1's extraction, the
+       analog configuration started only after the spec check, and the longest own rows last.
+     - Breaks landing (CI's time limit on a 2-core machine)
+     - The fault is aimed at an own count row without mismatch (4 runs), the configurations
+       simulate int1's extraction with its fingers joined (62 transistors, the same figures
+       without mismatch), every configuration starts at once, the long own rows come first and
+       the settle bench takes 0.25 ns steps.
+     - The clean-clone CI runs of a062424 (29.4 minutes, 205.7 CPU-minutes) and e90aeac (21.9
+       minutes, 154.1 CPU-minutes), with every run's CPU time in the design notes ("CI time").

@@ -35,48 +35,44 @@ University, 1998, section 3.3.1), under a crossover bound that keeps each loop's
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives the pins, the operating conditions,
 the self-test, the model's parameters and the plots. The first integrator is drawn (`layout/`)
-and signed off from its extracted netlist: every row below that involves int1 simulates Magic's
-capacitance-only extraction of the layout, and the other five cells are schematics with junction
-areas and the estimated wires of the top cell. signoff labels such a row "met on the schematic",
-because not every cell of its bench is drawn. Model rows run the real-number model with block
-parameters simulated in the same run, and the self-test rows run the whole modulator with the
-controller's RTL in ngspice through d_cosim. The figures were made by the sign-off runs inside
-`make test` in a clean clone of commit c347313, from the spec check of signoff/caudsm.toml. That
-run ended with failures: three ff_cold runs stopped at their time-out (they have no figure below)
-and startup_late_clock read 26.8 mV at ff_cold. It had a vbcm replica four times larger, which was
-taken back afterwards (commit 772c4c5), so its start-up, OTA and power figures are those of the
-larger replica, and the current design was not run through the whole CI again. A range gives the spread
-over the mismatch samples, and the rows from ota1_swing_high on are the project's own. The density
-counts are known to about one decision (design notes, "Step control of the long transients").
-
-The rows density, model_agreement, selftest_density and selftest_frame have no line in the table,
-because signoff wrote no value for a row with a run that ended at its time-out. The run logs of the
-other corners read a density of 0.773, 0.750 and 0.742 (tt, ss_hot, ss_cold), and a self-test
-density of 0.500, 0.492 and 0.508 with no frame error at the three corners whose runs finished.
+and signed off from its extracted netlist: every row below that involves int1 simulates the
+capacitance-only extraction of the layout that signoff makes, with the parallel fingers of each
+device joined into one (`make extraction`, design notes "Joined fingers in int1's extraction"),
+and the other five cells are schematics with junction areas and the estimated wires of the top
+cell. signoff labels such a row "met on the schematic", because not every cell of its bench is
+drawn. Model rows run the real-number model with block parameters simulated in the same run, and
+the self-test rows run the whole modulator with the controller's RTL in ngspice through d_cosim.
+The figures were made by the sign-off runs inside `make test` in a clean clone of commit e90aeac,
+from the spec check of signoff/caudsm.toml, which ended `SIGNOFF OPEN` with sndr and
+int1_startup_mismatch alone failing, both on the pending list. A range gives the spread over the
+mismatch samples, and the rows from selftest_density on are the project's own. The density counts
+are known to about one decision (design notes, "Step control of the long transients").
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| power | at most 9 mW | 0.472 |  |  |  | extracted int1, other cells schematic |
-| int1_settle | at most 0.2 % | 0.00294 | 0.0133 | 0.0783 | 0.00155 | extracted int1 |
-| int1_settle_stretch | at most 0.05 %, stretch | 0.00294 | 0.0133 | 0.0783 | 0.00155 | extracted int1 |
-| ota1_ph1_gain | at least 60 dB | 63.87 | 61.68 | 61.84 | 64.78 | extracted int1 |
-| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.3 | extracted int1 |
-| ota1_ph1_cm_pm | at least 60 deg | 92.9 | 88.7 | 83.3 | 95.9 | extracted int1 |
-| ota1_ph2_gain | at least 60 dB | 64.08 | 61.56 | 62.13 | 65.05 | extracted int1 |
-| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.6 | 75.7 | extracted int1 |
-| ota1_ph2_cm_pm | at least 60 deg | 92.0 | 87.7 | 82.4 | 94.8 | extracted int1 |
-| ota2_ph1_gain | at least 60 dB | 64.05 | 62.24 | 62.61 | 64.25 | schematic int2, extracted int1 beside it |
-| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.6 | schematic int2, extracted int1 beside it |
-| ota2_ph1_cm_pm | at least 60 deg | 80.3 | 75.4 | 68.0 | 82.9 | schematic int2, extracted int1 beside it |
-| ota2_ph2_gain | at least 60 dB | 63.98 | 61.89 | 62.56 | 64.15 | schematic int2, extracted int1 beside it |
-| ota2_ph2_pm | at least 60 deg | 85.6 | 89.6 | 90.6 | 83.3 | schematic int2, extracted int1 beside it |
+| power | at most 9 mW | 0.445 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.88 | 61.62 | 61.73 | 64.86 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.3 | 73.3 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 93.0 | 88.8 | 83.3 | 95.8 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 64.08 | 61.5 | 62.04 | 65.12 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.6 | 75.6 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 92.0 | 87.8 | 82.4 | 94.6 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 64.05 | 62.2 | 62.53 | 64.29 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.9 | 72.6 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 82.9 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 63.99 | 61.83 | 62.48 | 64.2 | schematic int2, extracted int1 beside it |
+| ota2_ph2_pm | at least 60 deg | 85.6 | 89.6 | 90.5 | 83.3 | schematic int2, extracted int1 beside it |
 | ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.1 | 84.2 | schematic int2, extracted int1 beside it |
-| int1_startup | at most 20 mV | 14.5 | 15.5 | 14.5 | 14.8 | extracted int1 |
-| int2_startup | at most 20 mV | 3.23 | 1.98 | 2.33 | 7.23 | schematic int2, extracted int1 beside it |
-| density_tt | 0.72 to 0.78 | 0.773 |  |  |  | extracted int1, other cells schematic |
-| sndr | at least 56 dB | 54.85 | 54.85 | 54.69 | 54.74 | model |
-| sndr_stretch | at least 60 dB, stretch | 54.85 | 54.85 | 54.69 | 54.74 | model |
-| selftest_count | 502 to 522, 8 samples | 507 to 514 | 506 to 513 | 506 to 513 | 506 to 514 | model, offsets from extracted int1 |
+| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 | extracted int1 |
+| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.766 |  |  |  | extracted int1, other cells schematic |
+| density | 0.72 to 0.78 | 0.766 | 0.75 | 0.75 | 0.758 | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 54.89 | 54.88 | 54.73 | 54.82 | model |
+| sndr_stretch | at least 60 dB, stretch | 54.89 | 54.88 | 54.73 | 54.82 | model |
+| selftest_count | 502 to 522, 8 samples | 508 to 512 | 508 to 512 | 508 to 512 | 506 to 512 | model, offsets from extracted int1 |
+| model_agreement | at most 0.025 | 0 | 0.00781 | 0.00781 | 0 | model against extracted int1 and schematic cells |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
@@ -87,22 +83,27 @@ density of 0.500, 0.492 and 0.508 with no frame error at the three corners whose
 | flow_hold_slow | at least 0 ns | 0.929 |  |  |  | routed controller (OpenROAD) |
 | flow_setup_fast | at least 0 ns | 17.7 |  |  |  | routed controller (OpenROAD) |
 | flow_hold_fast | at least 0 ns | 0.284 |  |  |  | routed controller (OpenROAD) |
+| selftest_density | 0.47 to 0.53 | 0.508 | 0.508 | 0.5 | 0.5 | extracted int1, other cells schematic, controller RTL in d_cosim |
+| selftest_frame | at most 0 | 0 | 0 | 0 | 0 | extracted int1, other cells schematic, controller RTL in d_cosim |
+| int1_startup_mismatch | at most 20 mV, 8 samples | 11.3 to 24.9 |  |  | 13.7 to 29.9 | extracted int1 |
+| int2_startup_mismatch | at most 20 mV, 8 samples | 2.26 to 11.0 |  |  | 5.96 to 17.5 | schematic int2, extracted int1 beside it |
 | ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.0261 | 0.012 | extracted int1 |
-| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0014 | 0.0519 | 0.006 | extracted int1 |
-| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0324 | 0.107 | schematic int2 |
-| sampling_c2b | at most 0.5 mV | 0.0329 | 0.0148 | 0.0244 | 0.0551 | schematic int2 |
-| startup_late_clock | at most 20 mV | 14.9 | 15.5 | 14.4 | 26.8 | extracted int1 |
-| startup_late_clock_int2 | at most 20 mV | 3.29 | 2.03 | 2.33 | 7.24 | schematic int2, extracted int1 beside it |
-| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.81 to 3.08 | -8.86 to 3.50 | -9.88 to 2.36 | extracted int1, schematic comparator |
-| int1_startup_mismatch | at most 20 mV, 8 samples | 13.2 to 18.1 |  |  | 13.2 to 18.1 | extracted int1 |
-| int2_startup_mismatch | at most 20 mV, 8 samples | 2.27 to 5.61 |  |  | 5.16 to 9.53 | schematic int2, extracted int1 beside it |
+| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0449 | 0.101 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0324 | 0.0549 | schematic int2 |
+| startup_late_clock | at most 20 mV | 15.0 | 12.7 | 11.8 | 19.1 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 3.27 | 4.09 | 6.03 | 13.9 | schematic int2, extracted int1 beside it |
+| selftest_count_nominal | 502 to 522 | 511 | 512 | 512 | 510 | model, offsets from extracted int1 |
+| offset_total | -12 to 12 mV, 8 samples | -8.11 to -0.402 | -7.62 to -0.0587 | -7.76 to -0.000535 | -8.87 to -0.918 | extracted int1, schematic comparator |
 
-The SNDR row is out of reach for this loop at OSR 32: the ideal loop's median over 16 noise seeds
-is 55.16 dB on the bench's tone and FFT, and the model's median is 54.69 to 54.85 dB over the
-corners. It stays in `signoff/pending` with its reason, and CI prints that list. The three
-recorded attempts are in the design notes.
+The SNDR row is out of reach for this loop at OSR 32: the ideal loop's median is 55.10 dB over 73
+tones and 55.16 dB over 16 noise seeds on the bench's tone and FFT, and the model's median is 54.73
+to 54.89 dB over the corners. It stays in `signoff/pending` with its reason, and CI prints that
+list. The three recorded attempts are in doc/attempts/, one file each, and signoff reports the row
+as unmet and recorded as out of reach. int1's start-up common mode under mismatch (24.9 mV at tt
+and 29.9 mV at ff_cold against 20 mV) is the other pending row.
 
 ![caudsm_int1 layout](doc/caudsm_int1_layout.png)
 
@@ -132,24 +133,26 @@ This runs the tests, exactly as CI does (`.ci/run` calls it):
 
     bash scripts/setup.sh && make test
 
-`make test` netlists the schematics, draws the first integrator, runs the script tests, then
-`signoff run` on every configuration in `signoff/`, and ends with a line `N passed, N failed`.
-signoff/caudsm.toml runs first, with -j of one and a half times the cores, and
-signoff/caudsm_int1.toml starts once the first has finished its spec check, so that it runs
-beside the planted faults. In a clean clone on 8 cores, the run of commit c347313 took 78 minutes and
-456 CPU-minutes, with 56 minutes in the spec check of signoff/caudsm.toml, against the 30
-minutes and 180 CPU-minutes that the whole of CI should take, and three ff_cold runs (dc_density, model_agree and selftest_tr) were stopped at their
-20-minute time-out. Those benches now have 60 minutes. The CI time and CPU-minutes of the
-current commit were not measured, and they are over the 30-minute and 180-CPU-minute budget.
+`make test` netlists the schematics, draws the first integrator, joins the fingers of its
+extraction, runs the script tests, then `signoff run` on every configuration in `signoff/`, and
+ends with a line `N passed, N failed`. Every configuration starts at once: signoff/caudsm.toml,
+which has the most planted faults, with -j of the cores, and signoff/caudsm_int1.toml with a
+quarter of them.
 
-Most of the time goes to the whole-modulator transients with int1 extracted: the density row,
-model_agree and the self-test path at every corner (160 to 186 cycles each), the start-up bench
-with its mismatch samples, and the 64 offset runs of model_count (with and without the
-input-finger fault). The density run at tt takes 1.60 CPU-seconds a clock cycle (261 s for its
-163 cycles) with its step control, against 3.50 s a cycle with ngspice's defaults and a 1 ns
-step, both measured on dc_density at tt beside two or three other simulations on the 8-core
-machine. The design notes ("Step control of the long transients") give the settings, what each
-gave, and the earlier CI timings.
+In a clean clone of commit e90aeac, run alone on the 8-core machine with an empty HOME, `.ci/run`
+ended `57 passed, 0 failed` after 21.9 minutes and took 154.1 CPU-minutes (user plus system of
+`time bash .ci/run`), against the 30 minutes and 180 CPU-minutes that the whole of CI should take.
+The same machine is not steady: the run of commit a062424 just before it, whose decks differ only
+in the settle bench's step, took 29.4 minutes and 205.7 CPU-minutes, and each deck that both runs
+share took 0 to 65 % more CPU time in it. The design notes ("CI time") give the CPU time of every
+bench in both runs.
+
+The density run at tt takes 0.92 CPU-seconds a clock cycle (150 s for its 163 cycles), against
+1.49 s with Magic's extraction of int1 as it is and 0.75 s with int1's schematic, from three runs
+of dc_density at tt side by side on the otherwise idle 8-core machine (commit 5fd433a). The
+whole-modulator runs at ff_cold take three to four times as long as at tt, with 17 Newton
+iterations a time point against 6.5, and the clock generator alone shows the same rise there
+(design notes, "CI time").
 
 Other targets:
 
@@ -157,8 +160,11 @@ Other targets:
 |---|---|
 | `make netlist` | netlists `xschem/*.sch` into `build/xschem` |
 | `make layout` | draws caudsm_int1 with Magic into `build/layout/caudsm_int1.gds` |
+| `make extraction` | extracts caudsm_int1 with `signoff extract` and joins its parallel fingers into `build/extracted/caudsm_int1_joined.spice`, the netlist that the configurations simulate |
 | `make layout-png` | renders the layout picture above from the built GDS (needs `$PYTHON_EXE` with the klayout module) |
 | `make sndr` | the model's SNDR at tt for the -6 dBFS tone, beside the ideal loop's |
+| `tclsh model/sndr_attempts.tcl` | the SNDR row's recorded attempts: the ideal loop over 73 tones, and the model with its noise scaled (doc/attempts/) |
+| `tclsh scripts/run_cost.tcl watch PID FILE` | records the CPU seconds of every simulation run while a sign-off run goes, and `table FILE` sums them by bench |
 | `make ctrl` | the self-test controller's reset test and self-checking bench in Icarus |
 | `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, printing slacks and violations |
 | `make plots` | the datasheet's plots, from runs at the four corners (about 25 CPU-minutes) |
@@ -192,14 +198,14 @@ Other targets:
 | folder | holds |
 |---|---|
 | `xschem/` | the six leaf schematics, with the reason for each size beside the device |
-| `layout/` | the Magic Tcl that draws caudsm_int1: the joining script and its three parts |
+| `layout/` | the Magic Tcl that draws caudsm_int1 (the joining script and its three parts), and the configuration that `make extraction` extracts it with |
 | `spice/` | the top cell and the integrators' wrappers (int2's carries its estimated wires) |
 | `benches/` | ngspice decks for the locked and own rows, the review's benches and the crossed corners |
 | `model/` | the real-number model, its testbenches and the model benches that simulate its parameters |
 | `rtl/` | the self-test controller |
 | `flow/` | the controller's OpenROAD flow script, its design configuration and constraints |
-| `scripts/` | the capacitor optimiser, the characterisation collector, the spectrum measurement, the plot and datasheet-table scripts, the layout renderer and the tool set-up |
+| `scripts/` | the capacitor optimiser, the characterisation collector, the spectrum measurement, the plot and datasheet-table scripts, the layout renderer, the finger joiner, the run-cost monitor and the tool set-up |
 | `data/` | the optimiser's inputs and the OTA characterisation (generated, see its header) |
-| `doc/` | the datasheet, the capacitor table (generated), the design review and the design notes |
+| `doc/` | the datasheet, the capacitor table (generated), the design review, the design notes and the SNDR row's three attempt records |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the script tests and the runner that CI calls |

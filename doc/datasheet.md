@@ -96,45 +96,43 @@ sample, and the 11 samples after it are the count, MSB first.
 
 The self-test path was run on transistors with the controller in the loop: with +0.30 V
 differential on the input pins, which alone gives a ones density of 0.67, the controller's count
-over the density row's window (128 decisions after 32 settling cycles) reads 64 of 128, a density
-of 0.50, at tt, ss_hot, ss_cold and ff_cold. These figures come from runs of the selftest_tr
-bench outside CI on commit cf30916, with the first integrator extracted and the other cells as
-schematics.
+over the density row's window (128 decisions after 32 settling cycles) reads 65, 65, 64 and 64 of
+128 (densities of 0.508 to 0.500) at tt, ss_hot, ss_cold and ff_cold, with no frame error. These
+figures come from the selftest_tr runs of the clean-clone CI run of commit e90aeac, with the first
+integrator extracted and the other cells as schematics.
 
 ## Performance
 
 Every row of the specification and the project's own rows, from the sign-off of the clean-clone
-CI run of commit c347313. The first integrator's settling row is also judged in its own analog
-configuration (signoff/caudsm_int1.toml), on the same extraction, with the same figures.
-
-The rows density, model_agreement, selftest_density and selftest_frame have no line in the table,
-because signoff wrote no value for a row with a run that ended at its time-out. The run logs of the
-other corners read a density of 0.773, 0.750 and 0.742 (tt, ss_hot, ss_cold), and a self-test
-density of 0.500, 0.492 and 0.508 with no frame error at the three corners whose runs finished.
+CI run of commit e90aeac (`.ci/run`, 57 passed, 0 failed). The first integrator's settling row is
+also judged in its own analog configuration (signoff/caudsm_int1.toml), on the same extraction,
+with the same figures.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| power | at most 9 mW | 0.472 |  |  |  | extracted int1, other cells schematic |
-| int1_settle | at most 0.2 % | 0.00294 | 0.0133 | 0.0783 | 0.00155 | extracted int1 |
-| int1_settle_stretch | at most 0.05 %, stretch | 0.00294 | 0.0133 | 0.0783 | 0.00155 | extracted int1 |
-| ota1_ph1_gain | at least 60 dB | 63.87 | 61.68 | 61.84 | 64.78 | extracted int1 |
-| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.2 | 73.3 | extracted int1 |
-| ota1_ph1_cm_pm | at least 60 deg | 92.9 | 88.7 | 83.3 | 95.9 | extracted int1 |
-| ota1_ph2_gain | at least 60 dB | 64.08 | 61.56 | 62.13 | 65.05 | extracted int1 |
-| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.6 | 75.7 | extracted int1 |
-| ota1_ph2_cm_pm | at least 60 deg | 92.0 | 87.7 | 82.4 | 94.8 | extracted int1 |
-| ota2_ph1_gain | at least 60 dB | 64.05 | 62.24 | 62.61 | 64.25 | schematic int2, extracted int1 beside it |
-| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.8 | 72.6 | schematic int2, extracted int1 beside it |
-| ota2_ph1_cm_pm | at least 60 deg | 80.3 | 75.4 | 68.0 | 82.9 | schematic int2, extracted int1 beside it |
-| ota2_ph2_gain | at least 60 dB | 63.98 | 61.89 | 62.56 | 64.15 | schematic int2, extracted int1 beside it |
-| ota2_ph2_pm | at least 60 deg | 85.6 | 89.6 | 90.6 | 83.3 | schematic int2, extracted int1 beside it |
+| power | at most 9 mW | 0.445 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.88 | 61.62 | 61.73 | 64.86 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.3 | 73.3 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 93.0 | 88.8 | 83.3 | 95.8 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 64.08 | 61.5 | 62.04 | 65.12 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.6 | 75.6 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 92.0 | 87.8 | 82.4 | 94.6 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 64.05 | 62.2 | 62.53 | 64.29 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.9 | 72.6 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 82.9 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 63.99 | 61.83 | 62.48 | 64.2 | schematic int2, extracted int1 beside it |
+| ota2_ph2_pm | at least 60 deg | 85.6 | 89.6 | 90.5 | 83.3 | schematic int2, extracted int1 beside it |
 | ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.1 | 84.2 | schematic int2, extracted int1 beside it |
-| int1_startup | at most 20 mV | 14.5 | 15.5 | 14.5 | 14.8 | extracted int1 |
-| int2_startup | at most 20 mV | 3.23 | 1.98 | 2.33 | 7.23 | schematic int2, extracted int1 beside it |
-| density_tt | 0.72 to 0.78 | 0.773 |  |  |  | extracted int1, other cells schematic |
-| sndr | at least 56 dB | 54.85 | 54.85 | 54.69 | 54.74 | model |
-| sndr_stretch | at least 60 dB, stretch | 54.85 | 54.85 | 54.69 | 54.74 | model |
-| selftest_count | 502 to 522, 8 samples | 507 to 514 | 506 to 513 | 506 to 513 | 506 to 514 | model, offsets from extracted int1 |
+| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 | extracted int1 |
+| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.766 |  |  |  | extracted int1, other cells schematic |
+| density | 0.72 to 0.78 | 0.766 | 0.75 | 0.75 | 0.758 | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 54.89 | 54.88 | 54.73 | 54.82 | model |
+| sndr_stretch | at least 60 dB, stretch | 54.89 | 54.88 | 54.73 | 54.82 | model |
+| selftest_count | 502 to 522, 8 samples | 508 to 512 | 508 to 512 | 508 to 512 | 506 to 512 | model, offsets from extracted int1 |
+| model_agreement | at most 0.025 | 0 | 0.00781 | 0.00781 | 0 | model against extracted int1 and schematic cells |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
@@ -145,24 +143,27 @@ density of 0.500, 0.492 and 0.508 with no frame error at the three corners whose
 | flow_hold_slow | at least 0 ns | 0.929 |  |  |  | routed controller (OpenROAD) |
 | flow_setup_fast | at least 0 ns | 17.7 |  |  |  | routed controller (OpenROAD) |
 | flow_hold_fast | at least 0 ns | 0.284 |  |  |  | routed controller (OpenROAD) |
+| selftest_density | 0.47 to 0.53 | 0.508 | 0.508 | 0.5 | 0.5 | extracted int1, other cells schematic, controller RTL in d_cosim |
+| selftest_frame | at most 0 | 0 | 0 | 0 | 0 | extracted int1, other cells schematic, controller RTL in d_cosim |
+| int1_startup_mismatch | at most 20 mV, 8 samples | 11.3 to 24.9 |  |  | 13.7 to 29.9 | extracted int1 |
+| int2_startup_mismatch | at most 20 mV, 8 samples | 2.26 to 11.0 |  |  | 5.96 to 17.5 | schematic int2, extracted int1 beside it |
 | ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.0261 | 0.012 | extracted int1 |
-| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0014 | 0.0519 | 0.006 | extracted int1 |
-| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0324 | 0.107 | schematic int2 |
-| sampling_c2b | at most 0.5 mV | 0.0329 | 0.0148 | 0.0244 | 0.0551 | schematic int2 |
-| startup_late_clock | at most 20 mV | 14.9 | 15.5 | 14.4 | 26.8 | extracted int1 |
-| startup_late_clock_int2 | at most 20 mV | 3.29 | 2.03 | 2.33 | 7.24 | schematic int2, extracted int1 beside it |
-| offset_total | -12 to 12 mV, 8 samples | -9.21 to 2.77 | -8.81 to 3.08 | -8.86 to 3.50 | -9.88 to 2.36 | extracted int1, schematic comparator |
-| int1_startup_mismatch | at most 20 mV, 8 samples | 13.2 to 18.1 |  |  | 13.2 to 18.1 | extracted int1 |
-| int2_startup_mismatch | at most 20 mV, 8 samples | 2.27 to 5.61 |  |  | 5.16 to 9.53 | schematic int2, extracted int1 beside it |
+| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0449 | 0.101 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0324 | 0.0549 | schematic int2 |
+| startup_late_clock | at most 20 mV | 15.0 | 12.7 | 11.8 | 19.1 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 3.27 | 4.09 | 6.03 | 13.9 | schematic int2, extracted int1 beside it |
+| selftest_count_nominal | 502 to 522 | 511 | 512 | 512 | 510 | model, offsets from extracted int1 |
+| offset_total | -12 to 12 mV, 8 samples | -8.11 to -0.402 | -7.62 to -0.0587 | -7.76 to -0.000535 | -8.87 to -0.918 | extracted int1, schematic comparator |
 
 The table is generated by scripts/datasheet_table.tcl (results) from that run's
-build/signoff/caudsm/spec/values.csv. Figures come from the clean-clone CI run of commit ab050bb (`.ci/run`, 40 passed, 0 failed).
+build/signoff/caudsm/spec/values.csv.
 
 The source column says where each figure comes from. Transistor rows simulate the extracted
-first integrator together with the schematics of the other five cells, with junction areas and
-estimated wire loads. Model rows run the real-number model with block parameters simulated in the
+first integrator, with its parallel fingers joined into one device each, together with the
+schematics of the other five cells, with junction areas and estimated wire loads. Model rows run the real-number model with block parameters simulated in the
 same run, at that corner and mismatch sample. A range in a cell is the spread over the mismatch
 samples.
 
@@ -178,8 +179,8 @@ part, the output limits, the tail currents, the input RC, the phase times, the D
 the delay of dout and the offsets. The noise figure is an estimate from `.noise`, because
 ngspice's devices are silent in a transient, and it leaves out flicker noise. The SNDR and the
 ideal loop's figure are medians over 16 noise seeds. The parameters below come from
-`signoff sim signoff/caudsm.toml model_sndr` at the four corners on commit 1d06c66, outside CI
-(no mismatch), generated by scripts/datasheet_table.tcl (model) from its logs:
+the model_sndr runs of the clean-clone CI run of commit e90aeac at the four corners (no
+mismatch), generated by scripts/datasheet_table.tcl (model) from their logs:
 
 | parameter | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -203,10 +204,10 @@ ideal loop's figure are medians over 16 noise seeds. The parameters below come f
 | clock rise to dout | ns | 2.77 | 3.85 | 4.16 | 2.08 |
 | int1 noise a sample, input-referred, rms (estimate from .noise and kT/C) | uV | 485 | 611 | 474 | 394 |
 | int2 noise a sample, referred to its y1 input, rms (estimate) | uV | 615 | 737 | 567 | 527 |
-| int1 offset, input-referred, no mismatch | mV | -1.29 | -1.05 | -1.10 | -1.68 |
+| int1 offset, input-referred, no mismatch | mV | -1.31 | -1.05 | -0.994 | -1.82 |
 | comparator threshold, no mismatch | mV | 0 | 0 | 0 | 0 |
 | ideal loop with a 0.1 uV dither, median of 16 seeds | dB | 55.16 | 55.16 | 55.16 | 55.16 |
-| model SNDR, median of 16 seeds | dB | 54.74 | 54.79 | 54.60 | 55.02 |
+| model SNDR, median of 16 seeds | dB | 54.89 | 54.88 | 54.73 | 54.82 |
 
 A comparator threshold of 0 means that it lies within the offset bench's 2.7 mV ramp step about
 zero.
@@ -258,8 +259,8 @@ extracted netlist or waveform is kept in the repository.
 
 ## Plots
 
-The plots were made by `make plots` on commit ab050bb, from runs at the four corners outside CI
-(benches/plots.toml), with the same block parameters and seeds as the CI benches.
+The plots were made by `make plots` on commit e90aeac, from runs at the four corners outside CI
+(benches/plots.toml), with the same netlists, block parameters and seeds as the CI benches.
 
 ![Model output spectrum](model_spectrum.png)
 
@@ -272,9 +273,8 @@ The first integrator's settling error after the first integrating phase, with th
 
 ![OTA1 loop gain](ota1_loop_gain.png)
 
-OTA1's differential loop gain, beta A, and its phase in the integrating phase, at each corner. This
-image is still the one made on commit ab050bb. The plot script now labels the curves beta A and
-marks each corner's crossover and phase margin, and the next `make plots` will draw them.
+OTA1's differential loop gain, beta A, and its phase in the integrating phase, at each corner,
+with each corner's crossover and phase margin marked.
 
 ![caudsm_int1 layout](caudsm_int1_layout.png)
 
@@ -283,19 +283,21 @@ The drawn first integrator, 276 x 134 um: the OTA, the capacitor array and the s
 ## Unmet and open
 
 The SNDR row (56 dB) is not met, and it can't be met by this loop at OSR 32. The ideal loop's
-median over 16 noise seeds is 55.16 dB on the bench's tone and FFT, and the model's median is
-54.69 to 54.85 dB over the corners in the run above. Three attempts on the 16-seed median at tt
-are recorded in the design notes: halving the thermal noise power and removing the noise both
-leave the model below the ideal loop. The 60 dB stretch row is further out. The 0.05 % settling
-stretch row is missed at ss_cold (0.0783 %).
+median is 55.10 dB over 73 tones at -6 dBFS and 55.16 dB over 16 noise seeds on the bench's tone
+and FFT, and the model's median is 54.73 to 54.89 dB over the corners in the run above. The three
+attempts, each in a record of its own under doc/attempts/, show that halving the thermal noise
+power or removing it leaves the model below the ideal loop, and signoff reports the row as unmet
+and recorded as out of reach. The 60 dB stretch row is further out. The 0.05 % settling stretch
+row is missed at ss_cold (0.0767 %).
 
 The settle row of the analog configuration stays on the pending list: signoff judges a row of
 kind analog as met only when every cell of its bench is drawn, and the clock generator, bias, DAC
 and int2 are schematics. The same row is met in the models configuration with int1 extracted.
 
-The start-up common mode has the thinnest margin: int1's error under mismatch reaches
-27.3 mV against 20 mV. Most of it comes from the charge that the CMFB capacitor pairs
-share with the sink gates, which needs larger CMFB capacitors than the drawn array has room for
+The start-up common mode has the thinnest margin: int1's error under mismatch reaches 24.9 mV
+at tt and 29.9 mV at ff_cold against 20 mV, and without mismatch the late-clock start-up reads
+19.1 mV at ff_cold. Most of it comes from the charge that the CMFB capacitor pairs share with the
+sink gates, which needs a change of the CMFB's structure
 (design notes, "Output common mode under mismatch"). OTA1's gain is thinnest at ss_hot and, at the
 crossed corners, at fs, 1.62 V, -40 C (60.1 dB in an earlier run). The swing rows are read with the
 output common mode held on vcmi, not where the CMFB leaves it (1 to 9 mV away). The drawn core has

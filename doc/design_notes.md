@@ -457,12 +457,19 @@ thermal noise is not what keeps the circuit 0.4 dB below the ideal loop, and nei
 The attempts ran outside signoff (Icarus with the 16-lane testbench, the parameters copied from
 the run's log, seeds 17 to 32 as for SIGNOFF_SEED = 1).
 
-The locked limits file carries its own three records for this row, made before these model
-changes: a median of 54.8 dB over 32 seeds as built, and 54.9 and 55.0 dB over 16 seeds with the
-noise lowered to the charge-referred 485 uV and then removed. The runs above, with the measured
-phase times, the parasitic in the leak and the new noise split, give 54.74, 54.96 and 54.68 dB.
-The locked records were left as they are, because only the locked file's owner can change them;
-both sets agree that no attempt reaches 56 dB.
+The locked limits file names one record file for each of the three attempts, and signoff reads
+them to report the row as unmet and recorded as out of reach. They were run again for those
+files on commits 805ad0a and 82f3be4, each with its command (model/sndr_attempts.tcl and the
+model_sndr bench):
+
+| attempt | record | figure |
+|---|---|---|
+| 1, the ideal loop | doc/attempts/sndr_1_ideal_loop.md | median 55.10 dB over 73 tones from 15 to 156 kHz, 53.93 to 56.07 dB, one tone at 56 dB or more; 55.16 dB on the bench's tone |
+| 2, the model as built | doc/attempts/sndr_2_as_built.md | 54.73 (ss_cold) to 54.96 dB (ss_hot) over the corners |
+| 3, noise halved, then removed | doc/attempts/sndr_3_noise.md | 55.02 and 54.79 dB at ss_cold, against 54.73 dB as built |
+
+The runs above on commit 1d06c66 and these agree: no attempt reaches 56 dB, and the loop's own
+median does not either.
 
 ## Self-test controller
 
@@ -500,6 +507,14 @@ about 1.4 times larger (an ideal 52.8 mV source in series with M1's gate on the 
 extraction read 72.9 mV). The likely cause of the factor is the stray capacitance at the top
 plates, charged with Cs1 each cycle, but that was not checked.
 
+The fault is aimed at its own row, selftest_count_nominal, which reads the same model_count bench
+as the locked selftest_count row but without mismatch. signoff reruns a fault's row at every
+corner and every sample, so on the sampled row the fault cost 32 model_count runs, nearly all of
+the faults check's 9.4 minutes in the clean-clone run of adbad6b. The row without mismatch takes
+four. With int1's joined extraction (below) the patched copy reads a count of 548 at ff_cold
+(model_count, commit 8739718, run by hand on a patched copy), as the Magic extraction read
+above.
+
 ## CI time
 
 The first clean-clone run with the model and the controller took 35.3 minutes on 8 cores, 13 of
@@ -532,6 +547,71 @@ alone, although the whole-modulator decks and the offset deck now run about twic
 "Step control of the long transients"). Under that load dc_density, model_agree and selftest_tr
 at ff_cold ran past their 20-minute time-out, and they now have 60 minutes. The budget of 30
 minutes and 180 CPU-minutes is not met, and the current commit's CI time was not measured.
+
+The clean-clone run of adbad6b took 39.1 minutes and 246.6 CPU-minutes, 29.4 of them in the spec
+check of signoff/caudsm.toml and 9.4 in its faults. Five changes followed, each in a section of
+its own:
+
+- The planted input-finger fault is aimed at the own row selftest_count_nominal, four model_count
+  runs in place of 32 ("Planted input-finger fault").
+- The configurations simulate int1's extraction with its parallel fingers joined, 62
+  transistors in place of 260, which makes every run that holds int1 faster ("Joined fingers in
+  int1's extraction").
+- The test runner starts every configuration at once, signoff/caudsm.toml with -j of the cores
+  and signoff/caudsm_int1.toml with a quarter of them. Eight copies of one deck run side by side
+  took 38.4 CPU seconds each on average, and ten took 40.5, so the two configurations' ten jobs
+  on eight cores cost about 5 % more CPU time while both run.
+- signoff starts its runs in the order of the rows that read them, the locked rows first, which
+  two runs of `signoff sim` with -j 1 showed (power ran before selftest_tr and before dc_density,
+  whichever was named first). The own rows of selftest_tr and of the start-up mismatch samples,
+  the longest runs after the locked rows, now come first among the own rows.
+- The settle bench takes steps of up to 0.25 ns ("Step control of the long transients").
+
+The table gives the CPU time of every run of the clean-clone runs of a062424 (the first four
+changes) and e90aeac (all five), as `tclsh scripts/run_cost.tcl watch` read it from /proc once a
+second while `.ci/run` went, summed by `table`. Builds, signoff itself, DRC, LVS and extraction
+are not in it, and a process shorter than a second may be missed.
+
+| configuration | phase | bench | runs | CPU s a run, a062424 | CPU min, a062424 | CPU s a run, e90aeac | CPU min, e90aeac |
+|---|---|---|---|---|---|---|---|
+| caudsm | spec | model_count | 36 | 28 to 83 | 26.8 | 25 to 90 | 25.2 |
+| caudsm | spec | startup | 20 | 80 to 140 | 34.5 | 62 to 102 | 25.1 |
+| caudsm | spec | model_agree | 4 | 162 to 699 | 21.1 | 146 to 497 | 16.5 |
+| caudsm | spec | selftest_tr | 4 | 169 to 710 | 21.0 | 144 to 488 | 15.8 |
+| caudsm | spec | dc_density | 4 | 171 to 550 | 18.4 | 124 to 510 | 15.3 |
+| caudsm | spec | sampling | 4 | 237 to 280 | 17.2 | 149 to 179 | 10.7 |
+| caudsm | spec | model_sndr | 4 | 128 to 154 | 9.2 | 102 to 135 | 7.8 |
+| caudsm | spec | settle | 4 | 158 to 185 | 11.2 | 72 to 94 | 5.3 |
+| caudsm | spec | startup_late_clock | 4 | 78 to 105 | 5.9 | 48 to 65 | 3.6 |
+| caudsm | spec | ota1_ph2 | 4 | 27 to 63 | 2.5 | 26 to 57 | 2.4 |
+| caudsm | spec | ota2_ph1 | 4 | 30 to 78 | 2.9 | 28 to 54 | 2.4 |
+| caudsm | spec | ctrl_flow | 1 | 154 | 2.6 | 136 | 2.3 |
+| caudsm | spec | ota1_ph1 | 4 | 30 to 59 | 2.6 | 25 to 59 | 2.3 |
+| caudsm | spec | ota2_ph2 | 4 | 37 to 72 | 3.2 | 25 to 55 | 2.3 |
+| caudsm | spec | power | 1 | 103 | 1.7 | 101 | 1.7 |
+| caudsm | spec | swing | 4 | 19 to 42 | 1.9 | 18 to 28 | 1.5 |
+| caudsm_int1 | spec | settle | 4 | 156 to 204 | 11.6 | 69 to 93 | 5.2 |
+| caudsm | fault input_fingers | model_count | 4 | 37 to 82 | 3.3 | 22 to 50 | 2.0 |
+| caudsm | fault short_cascode | ota1_ph1 | 4 | 26 to 65 | 2.6 | 18 to 41 | 1.7 |
+| all runs | | | | | 200.2 | | 149.0 |
+
+a062424 took 29.4 minutes and 205.7 CPU-minutes (user plus system of `time bash .ci/run`) and
+e90aeac 21.9 minutes and 154.1 CPU-minutes, both `57 passed, 0 failed`, run alone on the 8-core
+machine with an empty HOME. Only the settle runs changed between the two, yet every deck that both
+ran took 0 to 65 % more CPU time in the first run, so the machine's own speed moves a whole run by
+that much. Both runs' figures are the same but for the settle rows.
+
+The whole-modulator runs at ff_cold take three to four times as long as at tt (dc_density 510
+against 144 CPU seconds). The density deck's first 2.5 us at ff_cold took 55,295 Newton iterations
+for 3306 time points, 17 a point, against 6.5 a point at tt and ss_cold, and every step control
+tried there took between 121 and 165 s for those 2.5 us: ngspice's defaults with 1 ns steps,
+chgtol 1e-13 alone and with trtol 14 at 1, 2 and 3 ns, reltol 2e-3, itl4 30, gmin 1e-11, looser
+abstol and vntol, xmu 0.4 and gear. The clock generator alone, with the density deck's step control and en toggled, takes 20
+iterations a point at ff_cold against 6.3 at ss_cold (54 against 9.4 s for 2.5 us), while the
+comparator alone takes 2.2 against 0.9 s. The clock generator is made of delay chains of
+minimum inverters whose internal nodes carry no wire capacitance in the schematic, which is a
+likely reason, but that was not tested. Its drawn and extracted netlist will carry that
+capacitance, so the ff_cold cost should be measured again when it is drawn.
 
 ## dout taken on the falling edge
 
@@ -671,6 +751,52 @@ each phase and its peaks to 0.1 mV, and with chgtol 1e-13 and 3 ns steps int1's 
 moved from 18.6 to 19.5 mV and int2's from 9.7 to 11.3 mV (startup bench, int1 extracted, commit
 7cca312).
 
+To see which step control is nearer the converged figure, the start-up deck ran at ff_cold
+without mismatch with each setting and once with reltol 1e-4 and a 0.25 ns largest step (run by
+hand through a scratch configuration on commit adbad6b, Magic's extraction of int1):
+
+| step control | int1 (mV) | int2 (mV) | wall time, five runs side by side (s) |
+|---|---|---|---|
+| reltol 1e-4, 0.25 ns (reference) | 18.26 | 9.47 | 482 |
+| defaults, 1 ns (the bench) | 18.57 | 9.73 | 242 |
+| chgtol 1e-13 | 18.97 | 10.93 | 253 |
+| chgtol 1e-13, trtol 14 | 16.09 | 10.80 | 265 |
+| chgtol 1e-13, trtol 14, 3 ns | 16.17 | 12.54 | 254 |
+
+The defaults are nearest the reference, 0.3 mV off, and every faster setting moves int1 or int2
+by 0.4 to 2.5 mV, so the start-up benches keep them. At tt the fastest setting took 2215 time
+points against 5897 and half the CPU time (rusage in a copy of the deck), but at ff_cold the runs
+took the same time.
+
+The settle bench took its largest step from the 0.1 ns print step. Its error, read by
+interpolation 25 ns into the phase, was compared with 0.25 ns and 0.5 ns largest steps at the
+four corners, and with reltol 1e-4 and 0.05 ns at tt (joined extraction, commit 5fd433a, one run
+at a corner through a scratch configuration):
+
+| largest step | tt (%) | ss_hot (%) | ss_cold (%) | ff_cold (%) |
+|---|---|---|---|---|
+| 0.05 ns, reltol 1e-4 | 0.00382 | | | |
+| 0.1 ns (before) | 0.00337 | 0.01201 | 0.07658 | 0.00088 |
+| 0.25 ns (taken) | 0.00326 | 0.01213 | 0.07671 | 0.00151 |
+| 0.5 ns | 0.00207 | | 0.07676 | |
+
+0.25 ns moves the error by at most 0.0006 % against the 0.2 % row and the 0.05 % stretch row.
+Run side by side at ss_hot, ss_cold and ff_cold, it took 80 to 102 CPU seconds against 141 to
+154 s. At tt the tighter run
+lies 0.0004 % from the old setting and 0.0006 % from the new one, so the last digit of these
+figures is below the simulator's own accuracy.
+
+The sampling bench keeps its 0.2 ns step: at 0.3 to 1 ns the int2 and C2b tracking errors rose
+from 0.03 to 0.05 mV to between 0.14 and 0.91 mV at tt and ss_cold. The power bench with the density deck's step control read 0.453 against
+0.445 mW at tt, 1.7 % apart, in half the CPU time, and was left as it is. ngspice's device bypass
+(`bypass=1`) made the density deck about 18 % faster at tt and ff_cold, but it moved the settling error at tt from 0.0034
+to 0.044 %, the start-up figure at ff_cold by 1 mV and the self-test sampling error at ss_cold
+from 0.052 to 0.134 mV, and the range deck could no longer balance OTA1 at tt.
+
+The offset deck was tried with trtol 14 added, and with a 10 ns largest step as well, on two
+mismatch samples at tt. The offsets moved by 0.04 to 0.05 mV and 0.01 to 0.02 mV, and the runs
+were at most 8 % faster, so it keeps its settings.
+
 dc_density, model_agree's transistor run and selftest_tr run with chgtol 1e-13, trtol 14 and
 3 ns steps between the clock edges. The density count is not reproducible to the last decision
 under any change of the step sequence, so these counts are not the same as before:
@@ -712,6 +838,82 @@ On a batch of equal runs, more runs than cores is 6 % slower and costs 3.5 % mor
 test runner still gives signoff one and a half times the cores, because signoff divides -j
 equally among a configuration's planted faults, and with -j equal to the cores the input-finger
 fault's 32 model_count runs would go two at a time at the end of the run.
+
+## Joined fingers in int1's extraction
+
+Magic extracts one transistor a finger, so int1's extraction holds 260 transistors where its
+schematic has 61 devices with nf fingers, and the whole modulator simulates 611 transistors
+instead of 412. The configurations now simulate signoff's own extraction with each set of
+parallel fingers joined into one device (`make extraction`). scripts/join_fingers.tcl reads
+build/extracted/caudsm_int1.spice from `signoff extract` and writes one device for every group of
+fingers with the same gate, body, model, width and length between the same two nets. Alternate
+fingers are drawn the other way round, so each finger's drain and source areas and perimeters are
+added on their own nets and shared out again per finger. Every wiring capacitor stays as
+extracted, and 260 transistors become 62.
+
+The joined device keeps the finger's width in w and takes m and mult equal to the finger count.
+The kit's corner shift of the threshold grows as w falls, so one device of the whole width with
+nf fingers would take a smaller shift at ss and ff than the drawn fingers. m multiplies the
+device, and mult sets the kit's mismatch sigma to that of the whole width, the sigma of the
+fingers' mean. signoff matches the joined netlist against the schematic before it simulates it
+(netgen: "Circuits match uniquely"), and caudsm_int1.toml still checks the layout itself with
+both DRC decks and LVS.
+
+Without mismatch the figures are the same. Each figure below comes from one signoff sim run at
+one corner, the joined netlist through a scratch copy of caudsm.toml with the extracted key
+(commit 5fd433a), Magic's extraction through caudsm.toml on the commits before it:
+
+| bench, corner | Magic's extraction | joined |
+|---|---|---|
+| ota1_ph1, ss_hot | 61.6199 dB, 78.834 deg, 88.8179 deg | 61.6199 dB, 78.834 deg, 88.8179 deg |
+| model_count, tt | offset -1.30549 mV, count 511 | offset -1.30549 mV, count 511 |
+| model_count with the input-finger fault, ff_cold | count 548 | count 548 |
+| settle, ss_cold | 0.07647 % | 0.07658 % |
+| startup, ff_cold | int1 18.568 mV, int2 9.731 mV | int1 18.567 mV, int2 9.732 mV |
+| dc_density, tt | 98 ones | 98 ones |
+
+Run side by side in one batch, ota1_ph1 took 67 against 51 CPU seconds and settle 300 against
+197.
+
+The density deck at tt shows what the extraction costs the whole modulator. The three runs went
+side by side on an otherwise idle 8-core machine (signoff sim, commit 5fd433a):
+
+| int1 as | int1's transistors | whole modulator's transistors | CPU (s) | CPU a cycle (s) | ones |
+|---|---|---|---|---|---|
+| schematic (61 devices, 258 fingers) | 61 | 412 | 122 | 0.75 | 95 |
+| Magic's extraction | 260 | 611 | 242 | 1.49 | 98 |
+| extraction, fingers joined | 62 | 413 | 150 | 0.92 | 98 |
+
+Joining gives back three quarters of what the extraction cost. The rest comes with int1's 605
+wiring capacitors and its 48 capacitor units in place of 8 devices, and was not split further.
+
+The five blocks still to be drawn hold 351 devices with 555 fingers, the clock generator alone
+202 devices with 307 fingers. Drawn and extracted by Magic, the whole modulator would hold 813
+transistors, about twice today's, and by the table above each whole-modulator run would take two
+to three times as long, which would take CI far past 180 CPU-minutes. This is an estimate from
+the table, not a run. The lever is the same script on every drawn block (it takes any
+subcircuit), which keeps the transistor count near 413, so that only each block's wiring
+capacitance is added. If that still breaks the budget, the next lever is the clock generator's
+fast edges at ff_cold (see "CI time").
+
+Under mismatch each joined device takes one draw where each finger took its own, so every
+sampled figure is a new draw from the same distribution, and the sampled rows moved. On the first
+two samples at tt the offset deck read -2.18 and 2.63 mV on Magic's extraction and -3.59 and
+-0.40 mV joined. Over the CI run of e90aeac the sampled rows read as follows, against the last CI
+runs on Magic's extraction:
+
+| row | Magic's extraction | joined (e90aeac) |
+|---|---|---|
+| offset_total, 32 samples | -9.88 to 3.50 mV (c347313) | -8.87 to -0.0005 mV |
+| selftest_count, 32 samples | 506 to 514 (c347313) | 506 to 512 |
+| int1_startup_mismatch, 16 samples | 11.2 to 27.3 mV (adbad6b) | 11.3 to 29.9 mV |
+| int2_startup_mismatch, ff_cold | 6.7 to 15.3 mV (commit 7cca312) | 5.96 to 17.5 mV |
+
+One nominal figure moved by more than its last digit. startup_late_clock at ff_cold reads 18.62
+mV on Magic's extraction and 19.07 mV joined (int2 13.87 and 13.92 mV), from two runs side by
+side on commit e90aeac. The start-up figures move by that much under any change of the
+simulator's path, as the step-control table shows, so the row keeps about 1 mV of margin at
+ff_cold either way.
 
 ## Output common mode under mismatch
 
@@ -807,6 +1009,11 @@ larger replica moves the slow corners that way was not looked into.
 int1's settling error after the change reads 0.0133 % at ss_hot and 0.0016 % at ff_cold (settle
 bench, extracted int1), against 0.012 % and 0.0009 % in the README's CI run of ab050bb. The
 settle bench was not run on this change's parent, so the small rise is not attributed.
+
+With int1's fingers joined in its extraction, each joined device draws its mismatch once, so the
+samples are new draws. In the clean-clone CI run of e90aeac int1_startup_mismatch read 11.3 to
+24.9 mV at tt and 13.7 to 29.9 mV at ff_cold (four samples over 20 mV), and int2_startup_mismatch
+2.26 to 11.0 mV and 5.96 to 17.5 mV. The row stays pending until the CMFB's structure changes.
 
 ## OTA benches at the circuit's own common mode
 
