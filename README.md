@@ -147,9 +147,11 @@ in the settle bench's step, took 29.4 minutes and 205.7 CPU-minutes, and each de
 share took 0 to 65 % more CPU time in it. The design notes ("CI time") give the CPU time of every
 bench in both runs.
 
-The density run at tt takes 0.92 CPU-seconds a clock cycle (150 s for its 163 cycles), against
-1.49 s with Magic's extraction of int1 as it is and 0.75 s with int1's schematic, from three runs
-of dc_density at tt side by side on the otherwise idle 8-core machine (commit 5fd433a). The
+Run alone on the otherwise idle 8-core machine, the density run at tt took 121 CPU-seconds in
+ngspice for its 163 cycles, 0.74 s a cycle (the run folder of `signoff sim signoff/caudsm.toml
+dc_density --corner tt` on commit 7257a4a, run again with `/usr/bin/time ngspice -b run.sp`). In
+three runs of dc_density at tt side by side (commit 5fd433a) it took 150 s with int1's fingers
+joined, 242 s with Magic's extraction as it is and 122 s with int1's schematic. The
 whole-modulator runs at ff_cold take three to four times as long as at tt, with 17 Newton
 iterations a time point against 6.5, and the clock generator alone shows the same rise there
 (design notes, "CI time").
