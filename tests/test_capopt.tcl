@@ -1,15 +1,11 @@
 # Capacitor optimiser tests
 
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {pass error} -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] capopt_tests_[pid]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [info script]] helpers.tcl]
+start_suite capopt
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts capopt.tcl]
 set cases [file join $root tests cases capopt]
 
-source [file join [file dirname [info script]] helpers.tcl]
 proc near {value expected tolerance} { expr {abs($value - $expected) <= $tolerance*abs($expected)} }
 
 set in [capopt::read_inputs [file join $cases inputs.txt]]

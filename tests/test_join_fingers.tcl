@@ -1,14 +1,10 @@
 # Finger-joining tests
 
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {pass error} -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] join_tests_[pid]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [info script]] helpers.tcl]
+start_suite join
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts join_fingers.tcl]
 source $script
-source [file join [file dirname [info script]] helpers.tcl]
 
 # Device lines of a joined netlist, by name
 proc devices {lines} {

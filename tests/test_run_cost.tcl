@@ -1,13 +1,9 @@
 # Run-cost tests
 
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {pass error} -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] cost_tests_[pid]]
-file mkdir [::tcltest::temporaryDirectory]
-
-set root [file normalize [file join [file dirname [info script]] ..]]
-set script [file join $root scripts run_cost.tcl]
 source [file join [file dirname [info script]] helpers.tcl]
+start_suite cost
+
+set script [file join $root scripts run_cost.tcl]
 
 proc table {text} {
     global script

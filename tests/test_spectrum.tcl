@@ -1,18 +1,14 @@
 # Spectrum and SNDR tests
 
-package require tcltest
-namespace import ::tcltest::*
-configure -verbose {pass error} -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spectrum_tests_[pid]]
-file mkdir [::tcltest::temporaryDirectory]
+source [file join [file dirname [info script]] helpers.tcl]
+start_suite spectrum
 
-set root [file normalize [file join [file dirname [info script]] ..]]
 set script [file join $root scripts spectrum.tcl]
 source $script
 
 set n 32768
 set twopi [expr {8.0*atan(1.0)}]
 
-source [file join [file dirname [info script]] helpers.tcl]
 proc near {value expected tolerance} { expr {abs($value - $expected) <= $tolerance} }
 
 # Sum of coherent tones, each {bin amplitude phase}, on a DC offset
