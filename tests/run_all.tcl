@@ -38,10 +38,9 @@ foreach config [lsort [glob -nocomplain signoff/*.toml]] {
 }
 if {$configs eq ""} { incr failed; lappend misses "no sign-off configuration" }
 
-# Start every configuration at once: the one with the most planted faults with -j of the cores,
-# each other one with a quarter of them. The last runs of the first one's spec check leave cores
-# idle, which the smaller configurations fill. More jobs than cores costs CPU time (design notes,
-# "CI time").
+# Start every configuration at once, the one with the most planted faults with -j of the cores and
+# each other one with a quarter of them, so that the smaller ones run beside the first one's spec
+# check and not after it. More jobs than cores costs CPU time (design notes, "CI time").
 proc fault_count {config} {
     set channel [open $config]
     set count [regexp -all -line {^\[\[fault\]\]} [read $channel]]
