@@ -16,6 +16,8 @@ cbmap cap vssa 1.3f
 cbman can vssa 1.3f
 cbmbp cbp vssa 1.3f
 cbmbn cbn vssa 1.3f
+cbccp y2p vssa 2.7f
+cbccn y2n vssa 2.7f
 
 * routing inside the integrator
 cwvgp vgp vssa 6f

@@ -123,40 +123,40 @@ C {lab_pin.sym} 1220 -750 0 0 {name=l66 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1180 -780 0 0 {name=l67 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1220 -780 0 0 {name=l68 sig_type=std_logic lab=vssa}
 T {tail finger} 1260 -800 0 0 0.2 0.2 {}
-T {vbcm: replica of one OTA half at 2.5 uA a branch} 1500 -950 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -880 0 0 {name=MP5 L=1 W=10 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {vbcm: replica of one OTA half at 10 uA a branch} 1500 -950 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -880 0 0 {name=MP5 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -910 0 0 {name=l69 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1520 -850 0 0 {name=l70 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1480 -880 0 0 {name=l71 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1520 -880 0 0 {name=l72 sig_type=std_logic lab=vdda}
-T {source, 5 uA} 1560 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -780 0 0 {name=MN5I L=0.3 W=2.67 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {source, 20 uA, four times the fingers for matching} 1560 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1500 -780 0 0 {name=MN5I L=0.3 W=10.68 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1520 -810 0 0 {name=l73 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1520 -750 0 0 {name=l74 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1480 -780 0 0 {name=l75 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 1520 -780 0 0 {name=l76 sig_type=std_logic lab=vssa}
 T {input at vcmi, density of the OTA pair} 1560 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -680 0 0 {name=MN5T L=1 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -680 0 0 {name=MN5T L=1 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 -710 0 0 {name=l77 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1520 -650 0 0 {name=l78 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1480 -680 0 0 {name=l79 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1520 -680 0 0 {name=l80 sig_type=std_logic lab=vssa}
-T {tail finger, sees the OTA tail's drain voltage} 1560 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 -880 0 0 {name=MP5C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {four tail fingers, see the OTA tail's drain voltage} 1560 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 -880 0 0 {name=MP5C L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -910 0 0 {name=l81 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 1820 -850 0 0 {name=l82 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1780 -880 0 0 {name=l83 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1820 -880 0 0 {name=l84 sig_type=std_logic lab=vdda}
-T {two cascode fingers} 1860 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -780 0 0 {name=MN5C L=0.5 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight cascode fingers} 1860 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -780 0 0 {name=MN5C L=0.5 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -810 0 0 {name=l85 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1820 -750 0 0 {name=l86 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1780 -780 0 0 {name=l87 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 1820 -780 0 0 {name=l88 sig_type=std_logic lab=vssa}
-T {two cascode fingers} 1860 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 -680 0 0 {name=MN5S L=1 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight cascode fingers} 1860 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 -680 0 0 {name=MN5S L=1 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -710 0 0 {name=l89 sig_type=std_logic lab=rn}
 C {lab_pin.sym} 1820 -650 0 0 {name=l90 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 1780 -680 0 0 {name=l91 sig_type=std_logic lab=vbcm}
 C {lab_pin.sym} 1820 -680 0 0 {name=l92 sig_type=std_logic lab=vssa}
-T {two sink fingers, diode through the cascode} 1860 -700 0 0 0.2 0.2 {}
+T {eight sink fingers, diode through the cascode; the area sets vbcm mismatch} 1860 -700 0 0 0.2 0.2 {}
