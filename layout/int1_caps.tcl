@@ -6,12 +6,14 @@ proc int1_caps {} {
     set unit_length 5
     set columns 8
     set rows 6
+    set sense_units 4
     set axis_gap 3.6
     set line_gap 7.68
     set block_gap 1.6
     set outer_gap 1.68
     set row_gaps {1.6 1.2 10.8 1.2 1.6}
     set centre_x 41.5
+    set ::int1_axis(caudsm_int1_caps) $centre_x
     set top_edge -2.3
     set frame_width 0.8
     set line_width 0.4
@@ -26,12 +28,22 @@ proc int1_caps {} {
 
     # Units inside the dummy ring, rows top down (A vgp/y1p, B vgn/y1n,
     # S tpp/cs1bp, T tpn/cs1bn, P and N cat over cap and can, Q and R cbt over
-    # cbp and cbn). Every net keeps its centroid at the array centre, and the
-    # corridor between the second and third rows carries every cross-axis link.
-    #   A A P N B B
-    #   A A S T B B
-    #   B B T S A A
-    #   B B Q R A A
+    # cbp and cbn, C and D cmfb over y1p and y1n). Every net keeps its centroid
+    # at the array centre, and the corridor between the second and third rows
+    # carries every cross-axis link. The sense columns hold sense_units of
+    # each of C and D and grow outwards, two units of each net a column.
+    # C and D alternate down a column, so that both border A and B alike.
+    #   C A A P N B B D
+    #   D A A S T B B C
+    #   C B B T S A A D
+    #   D B B Q R A A C
+    if {$sense_units < 2 || $sense_units > 8 || $sense_units % 2} {
+        error "int1_caps: sense_units must be 2, 4, 6 or 8, not $sense_units"
+    }
+    set sense_half [expr {$sense_units / 2}]
+    set sense_columns [expr {($sense_half + 1) / 2}]
+    set left_dummy [expr {-$sense_columns}]
+    set right_dummy [expr {$columns - 1 + $sense_columns}]
 
     # Derive the unit outline
     # The generator centres its cell on the bottom plate. The capm top plate sits
@@ -51,8 +63,10 @@ proc int1_caps {} {
     set column_x(3) [expr {$centre_x - $axis_gap / 2.0 - $plate_half_x}]
     set column_x(2) [expr {$column_x(3) - $unit_pitch - $line_gap}]
     set column_x(1) [expr {$column_x(2) - $unit_pitch - $block_gap}]
-    set column_x(0) [expr {$column_x(1) - $unit_pitch - $outer_gap}]
-    for {set column 0} {$column < $columns} {incr column} {
+    for {set column 0} {$column >= $left_dummy} {incr column -1} {
+        set column_x($column) [expr {$column_x([expr {$column + 1}]) - $unit_pitch - $outer_gap}]
+    }
+    for {set column $left_dummy} {$column <= $right_dummy} {incr column} {
         set mirror [expr {$columns - 1 - $column}]
         if {$column >= $columns / 2} {
             set column_x($column) [expr {2 * $centre_x - $column_x($mirror)}]
@@ -64,7 +78,7 @@ proc int1_caps {} {
         set gap [lindex $row_gaps [expr {$row - 1}]]
         set row_y($row) [expr {$row_y([expr {$row - 1}]) - 2 * $plate_half_y - $gap}]
     }
-    set left_edge [expr {$column_x(0) - $plate_half_x}]
+    set left_edge [expr {$column_x($left_dummy) - $plate_half_x}]
     set right_edge [expr {2 * $centre_x - $left_edge}]
     set bottom_edge [expr {$row_y([expr {$rows - 1}]) - $plate_half_y}]
 
@@ -103,6 +117,7 @@ proc int1_caps {} {
     }}
 
     # Locate the plates of a unit
+    set mirror_x {{x} {upvar 1 centre_x centre_x; expr {2 * $centre_x - $x}}}
     set top_x {{column} {
         upvar 1 column_x column_x flip flip top_offset top_offset
         expr {$column_x($column) - $flip($column) * $top_offset}
@@ -120,26 +135,46 @@ proc int1_caps {} {
     set first_x [expr {$column_x(0) - $plate_half_x}]
     set first_y [expr {$row_y(0) - $plate_half_y}]
     box ${first_x}um ${first_y}um ${first_x}um ${first_y}um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C0_0 \
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 C0_[expr {-$left_dummy}] \
         w $unit_width l $unit_length nx 1 ny 1
-    set unit [instance list celldef C0_0]
+    set unit [instance list celldef C0_[expr {-$left_dummy}]]
     for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
+        for {set column $left_dummy} {$column <= $right_dummy} {incr column} {
             if {$row == 0 && $column == 0} continue
             set orientation [expr {$flip($column) > 0 ? 0 : "h"}]
             set name [getcell $unit $orientation child 0 0 \
                 parent [format %.3fum $column_x($column)] [format %.3fum $row_y($row)]]
             select cell $name
-            identify C${row}_$column
+            identify C${row}_[expr {$column - $left_dummy}]
+        }
+    }
+
+    # Fill the sense columns from the inside out
+    # Slots left over in the outer sense column hold spare units shorted on
+    # cmfb, which LVS drops.
+    set sense_slots {}
+    for {set index 0} {$index < $sense_columns} {incr index} {
+        set left [expr {-$index}]
+        set right [expr {$columns - 1 + $index}]
+        foreach row {1 3 4 2} kind {C C D D} order {0 1 0 1} {
+            set used [expr {2 * $index + $order < $sense_half}]
+            set twin [dict get {C D D C} $kind]
+            lappend sense_slots $row $left [expr {$used ? $kind : "spare"}] \
+                $row $right [expr {$used ? $twin : "spare"}]
         }
     }
 
     # Short every dummy and tie it to the vssa frame
     set last_row [expr {$rows - 1}]
-    set last_column [expr {$columns - 1}]
     for {set row 0} {$row < $rows} {incr row} {
-        for {set column 0} {$column < $columns} {incr column} {
-            if {$row > 0 && $row < $last_row && $column > 0 && $column < $last_column} continue
+        for {set column $left_dummy} {$column <= $right_dummy} {incr column} {
+            if {$row > 0 && $row < $last_row && $column > $left_dummy && $column < $right_dummy} continue
+            apply $rect metal4 [apply $top_x $column] [expr {$row_y($row) - 0.3}] \
+                [apply $tab_x $column] [expr {$row_y($row) + 0.3}]
+        }
+    }
+    foreach {row column kind} $sense_slots {
+        if {$kind eq "spare"} {
             apply $rect metal4 [apply $top_x $column] [expr {$row_y($row) - 0.3}] \
                 [apply $tab_x $column] [expr {$row_y($row) + 0.3}]
         }
@@ -181,51 +216,72 @@ proc int1_caps {} {
         }
     }
 
-    # Place the corridor tracks
-    # Tracks of the p half lie above the middle shield and those of the n half
-    # below it. The outer shields cover the span where a track passes units of
-    # the other half or of the Cs1 pair.
+    # Join the sense columns
+    # A sense unit merges its bottom plate with the unit on its inner side
+    # where both are on one net, and the others take a tap into the corridor.
+    # A metal4 line in the gap beyond column 0, which both neighbouring top
+    # plates face, collects the top plates and runs on to a cmfb pin at each
+    # edge of the array.
+    set cmfb_x(-1) [expr {($column_x(-1) + $column_x(0)) / 2.0}]
+    set cmfb_x(1) [apply $mirror_x $cmfb_x(-1)]
+    set sense_taps {}
+    foreach {row column kind} $sense_slots {
+        set side [expr {$column < $columns / 2 ? -1 : 1}]
+        apply $rect metal4 $cmfb_x($side) [expr {$row_y($row) - $strap_width / 2}] \
+            [apply $top_x $column] [expr {$row_y($row) + $strap_width / 2}]
+        if {$kind eq "spare"} continue
+        set inner [expr {$column - $side}]
+        set beside [expr {($row <= 2) == ($side < 0) ? "C" : "D"}]
+        if {$column in [list 0 [expr {$columns - 1}]] && $kind ne $beside} {
+            lappend sense_taps $row $column $kind
+            continue
+        }
+        apply $rect metal3 [expr {$column_x($column) - $side * $plate_half_x}] \
+            [expr {$row_y($row) - $plate_half_y}] \
+            [expr {$column_x($inner) + $side * $plate_half_x}] [expr {$row_y($row) + $plate_half_y}]
+    }
+
+    # Place the corridor levels
+    # Each cross-axis pair takes one level above the middle shield and one
+    # below it. Left of the axis the p half runs above and the n half below,
+    # right of it the other way round, so the corridor mirrors like the units
+    # do. Pairs are listed from the outer levels in.
     set corridor_top [expr {$row_y(2) - $plate_half_y}]
     set slot_x {}
     for {set slot 0} {$slot < 5} {incr slot} {
         lappend slot_x [expr {$column_x(2) + $plate_half_x + $line_gap / 2.0 \
             + ($slot - 2) * $pin_pitch}]
     }
-    set mirror_x {{x} {upvar 1 centre_x centre_x; expr {2 * $centre_x - $x}}}
-    set shield_start [expr {$column_x(3) - $plate_half_x - 0.2}]
-    set shield_end [expr {$frame_right - 0.4}]
-    set tracks [list \
-        [list vssa $shield_start $shield_end] \
-        [list vgp [expr {$column_x(2) - 1.6}] [expr {$column_x(5) - 0.4}]] \
-        [list y1p [apply $tab_x 2] [expr {$column_x(5) - 1.7}]] \
-        [list cs1bp [apply $tab_x 3] [expr {$column_x(4) + 1.7}]] \
-        [list tpp [lindex $slot_x 0] [expr {$column_x(4) + 0.4}]] \
-        [list vssa [expr {$frame_left + 0.4}] $shield_end] \
-        [list tpn [expr {$column_x(3) - 0.4}] [apply $mirror_x [lindex $slot_x 0]]] \
-        [list cs1bn [expr {$column_x(3) - 1.7}] [apply $tab_x 4]] \
-        [list y1n [expr {$column_x(2) + 1.7}] [apply $tab_x 5]] \
-        [list vgn [expr {$column_x(2) + 0.4}] [expr {$column_x(5) + 1.6}]] \
-        [list vssa $shield_start $shield_end]]
-    set index 0
-    foreach track $tracks {
-        lassign $track net from to
-        set y [expr {$corridor_top - $corridor_margin - $line_width / 2.0 - $index * $track_pitch}]
-        apply $hline metal3 $y [expr {$from - 0.2}] [expr {$to + 0.2}]
-        if {$net ne "vssa"} {
-            set track_y($net) $y
-        }
-        incr index
+    set corridor_pairs {{cs1bp cs1bn} {tpp tpn} {y1p y1n} {vgp vgn}}
+    set level_y {{index} {
+        upvar 1 corridor_top corridor_top corridor_margin corridor_margin line_width line_width track_pitch track_pitch
+        expr {$corridor_top - $corridor_margin - $line_width / 2.0 - $index * $track_pitch}
+    }}
+    set pair_count [llength $corridor_pairs]
+    foreach index [list 0 [expr {$pair_count + 1}] [expr {2 * $pair_count + 2}]] {
+        apply $hline metal3 [apply $level_y $index] [expr {$frame_left + 0.2}] [expr {$frame_right - 0.2}]
+    }
+    set pair_index 0
+    foreach pair $corridor_pairs {
+        incr pair_index
+        set above_y([lindex $pair 0]) [apply $level_y $pair_index]
+        set above_y([lindex $pair 1]) $above_y([lindex $pair 0])
+        set below_y([lindex $pair 0]) [apply $level_y [expr {2 * $pair_count + 2 - $pair_index}]]
+        set below_y([lindex $pair 1]) $below_y([lindex $pair 0])
+        set twist([lindex $pair 0]) [expr {$pair_count + 1 - $pair_index}]
+        set track_y([lindex $pair 0]) $above_y([lindex $pair 0])
+        set track_y([lindex $pair 1]) $above_y([lindex $pair 0])
     }
 
-    # Drop the row 2 taps and raise the row 3 taps onto their tracks
+    # Drop the row 2 taps and raise the row 3 taps onto their levels
     # A tap is a metal4 line from a top plate or a bottom-plate tab. Taps that
     # would meet a tab from the other side use a metal3 tongue off the plate.
     set taps [list \
         vgp 2 2 top [expr {$column_x(2) - 1.6}] \
         y1p 2 2 tab [apply $tab_x 2] \
         cs1bp 2 3 tab [apply $tab_x 3] \
-        tpp 2 3 top [expr {$column_x(3) + 1.6}] \
-        tpn 2 4 top [expr {$column_x(4) - 1.6}] \
+        tpp 2 3 top [expr {$column_x(3) - 0.2}] \
+        tpn 2 4 top [expr {$column_x(4) + 0.2}] \
         cs1bn 2 4 tab [apply $tab_x 4] \
         y1n 2 5 tab [apply $tab_x 5] \
         vgn 2 5 top [expr {$column_x(5) + 1.6}] \
@@ -237,9 +293,23 @@ proc int1_caps {} {
         cs1bp 3 4 tongue [expr {$column_x(4) + 1.7}] \
         y1p 3 5 tongue [expr {$column_x(5) - 1.7}] \
         vgp 3 5 top [expr {$column_x(5) - 0.4}]]
+    foreach {row column kind} $sense_taps {
+        set net [dict get {C y1p D y1n} $kind]
+        if {$row == 2} {
+            lappend taps $net $row $column tab [apply $tab_x $column]
+        } else {
+            lappend taps $net $row $column tongue [expr {$column_x($column) + $flip($column) * 1.7}]
+        }
+    }
+
+    # Each tap lands on the level its half takes on its side of the axis.
+    set ends {}
     foreach {net row column kind x} $taps {
         set y $row_y($row)
         set side [expr {$row == 2 ? -1 : 1}]
+        set p_net [expr {[lsearch -exact [join $corridor_pairs] $net] % 2 == 0}]
+        set place [expr {($x < $centre_x) == $p_net ? "above" : "below"}]
+        set level [expr {$place eq "above" ? $above_y($net) : $below_y($net)}]
         switch $kind {
             top {set start [expr {$y + $side * ($top_half_y - 0.1)}]}
             tab {set start [expr {$y + $side * ($tab_half_y - 0.1)}]}
@@ -251,8 +321,38 @@ proc int1_caps {} {
                 apply $via via3 $x $start
             }
         }
-        apply $vline metal4 $x $start $track_y($net)
-        apply $via via3 $x $track_y($net)
+        apply $vline metal4 $x $start $level
+        apply $via via3 $x $level
+        dict lappend ends $net,$place $x
+    }
+    foreach {net x} [list tpp [lindex $slot_x 0] tpn [apply $mirror_x [lindex $slot_x 0]]] {
+        dict lappend ends $net,above $x
+    }
+
+    # Swap the halves of each pair at the axis
+    # The p half steps down on a metal4 jog right of the axis and the n half
+    # steps up on metal2 left of it, under the p end. Inner pairs swap closest
+    # to the axis.
+    set step 0.8
+    foreach pair $corridor_pairs {
+        lassign $pair p n
+        set jog [expr {$twist($p) * $step}]
+        set up $above_y($p)
+        set down $below_y($p)
+        set p_right [expr {$centre_x + $jog}]
+        set n_left [expr {$centre_x - $jog}]
+        set n_right [expr {$p_right + $step}]
+        apply $hline metal3 $up [tcl::mathfunc::min {*}[dict get $ends $p,above]] $p_right
+        apply $via via3 $p_right $up
+        apply $vline metal4 $p_right $up $down
+        apply $via via3 $p_right $down
+        apply $hline metal3 $down $p_right [tcl::mathfunc::max {*}[dict get $ends $p,below]]
+        apply $hline metal3 $down [tcl::mathfunc::min {*}[dict get $ends $n,below]] $n_left
+        apply $via via2 $n_left $down
+        apply $vline metal2 $n_left $down $up
+        apply $hline metal2 $up $n_left $n_right
+        apply $via via2 $n_right $up
+        apply $hline metal3 $up $n_right [tcl::mathfunc::max {*}[dict get $ends $n,above]]
     }
 
     # Join the cbt plates in the bottom row
@@ -281,7 +381,9 @@ proc int1_caps {} {
     # Every line sits under its own pin, so the pin order along the top edge
     # follows the slot order in the gaps.
     set jog_y [expr {$row_y(0) - $plate_half_y - [lindex $row_gaps 0] / 2.0}]
-    set pin_x {}
+    set bottom_pad_y [expr {$bottom_edge - $frame_width - 0.75}]
+    set bottom_pin_y [expr {$bottom_pad_y - 0.75}]
+    set pins {}
     foreach sign {-1 1} {
         if {$sign < 0} {
             set names {y1p vgp tpp cbp cap cs1bp cat}
@@ -289,7 +391,7 @@ proc int1_caps {} {
             set block 1
             set centre_column 3
         } else {
-            set names {y1n vgn tpn cbn can cs1bn}
+            set names {y1n vgn tpn cbn can cs1bn cat}
             set slots [lmap x $slot_x {apply $mirror_x $x}]
             set block 6
             set centre_column 4
@@ -308,18 +410,17 @@ proc int1_caps {} {
         apply $hline metal4 $jog_y $outer_tab $outer_x
         apply $vline metal4 $outer_x $jog_y $pad_y
         apply $vline metal4 $strap_x $row_y(1) $pad_y
-        dict set pin_x $y1 $outer_x
-        dict set pin_x $vg $strap_x
+        lappend pins $y1 $outer_x top $vg $strap_x top
 
         # Bring tp down to its corridor track
         apply $vline metal4 $tp_x $track_y($tp) $pad_y
         apply $via via3 $tp_x $track_y($tp)
-        dict set pin_x $tp $tp_x
+        lappend pins $tp $tp_x top
 
         # Run cb down to the bottom row
         apply $vline metal4 $cb_x $row_y(4) $pad_y
         apply $hline metal4 $row_y(4) $cb_x $centre_tab
-        dict set pin_x $cb $cb_x
+        lappend pins $cb $cb_x top
 
         # Reach the ca plate with a metal3 tongue under the cs1 line
         set plate_side [expr {$column_x($centre_column) + $sign * $plate_half_x}]
@@ -327,42 +428,69 @@ proc int1_caps {} {
             [expr {$plate_side - $sign * 0.05}] [expr {$row_y(1) + 0.3}]
         apply $via via3 $ca_x $row_y(1)
         apply $vline metal4 $ca_x $row_y(1) $pad_y
-        dict set pin_x $ca $ca_x
+        lappend pins $ca $ca_x top
 
         # Join cs1 to its tab in row 2
         apply $vline metal4 $cs1_x $row_y(2) $pad_y
         apply $hline metal4 $row_y(2) $cs1_x $centre_tab
-        dict set pin_x $cs1 $cs1_x
+        lappend pins $cs1 $cs1_x top
 
-        # Lead cat out of the P plate over row 1
-        if {$ct ne ""} {
-            apply $vline metal4 $centre_top [expr {$row_y(1) + $top_half_y - 0.1}] $jog_y
-            apply $hline metal4 $jog_y $ct_x $centre_top
-            apply $vline metal4 $ct_x $jog_y $pad_y
-            dict set pin_x $ct $ct_x
-        }
+        # Lead cat out of the P and N plates over row 1
+        apply $vline metal4 $centre_top [expr {$row_y(1) + $top_half_y - 0.1}] $jog_y
+        apply $hline metal4 $jog_y $ct_x $centre_top
+        apply $vline metal4 $ct_x $jog_y $pad_y
+        lappend pins $ct $ct_x top
+
+        # Take vg of the lower block out at the bottom edge
+        # The line hangs from the row 3 strap, so it stays on the block when a
+        # unit of row 4 is cut off.
+        apply $vline metal4 $strap_x $row_y(3) $bottom_pad_y
+        lappend pins [dict get {vgp vgn vgn vgp} $vg] $strap_x bottom
+
+        # Run cmfb from edge to edge
+        apply $vline metal4 $cmfb_x($sign) $pad_y $bottom_pad_y
+        lappend pins cmfb $cmfb_x($sign) top cmfb $cmfb_x($sign) bottom
     }
-    dict set pin_x cbt $centre_x
-    dict set pin_x vssa [expr {$centre_x - 2.0}]
+    lappend pins cbt $centre_x top
+    foreach sign {-1 1} {
+        lappend pins vssa [expr {$centre_x + $sign * 2.0}] top vssa [expr {$centre_x + $sign * 2.5}] bottom
+    }
 
     # Drop the pins to their lines
-    set port_order {tpp tpn cs1bp cs1bn vgp vgn y1p y1n cat cbt cap can cbp cbn vssa}
-    foreach net $port_order {
-        set x [dict get $pin_x $net]
+    # Top pins end on the top edge (y = 0) and bottom pins 1.5 um below the frame.
+    set labelled {}
+    foreach {net x edge} $pins {
+        if {$edge eq "top"} {
+            set pad $pad_y
+            set frame_low $top_edge
+            set frame_far $top_edge
+            set end 0.0
+        } else {
+            set pad $bottom_pad_y
+            set frame_low [expr {$bottom_edge - $frame_width}]
+            set frame_far $bottom_edge
+            set end $bottom_pin_y
+        }
         if {$net eq "vssa"} {
             set half [expr {$supply_width / 2.0}]
-            apply $rect metal2 [expr {$x - $half}] $top_edge [expr {$x + $half}] 0
-            apply $rect via2 [expr {$x - $half + 0.1}] [expr {$top_edge + 0.15}] \
-                [expr {$x + $half - 0.1}] [expr {$top_edge + $frame_width - 0.15}]
+            apply $rect metal2 [expr {$x - $half}] $frame_far [expr {$x + $half}] $end
+            apply $rect via2 [expr {$x - $half + 0.1}] [expr {$frame_low + 0.15}] \
+                [expr {$x + $half - 0.1}] [expr {$frame_low + $frame_width - 0.15}]
         } else {
             set half [expr {$pin_width / 2.0}]
-            apply $via via2 $x $pad_y
-            apply $via via3 $x $pad_y
-            apply $rect metal2 [expr {$x - $half}] [expr {$pad_y - 0.25}] [expr {$x + $half}] 0
+            apply $via via2 $x $pad
+            apply $via via3 $x $pad
+            set inner [expr {$edge eq "top" ? $pad - 0.25 : $pad + 0.25}]
+            apply $rect metal2 [expr {$x - $half}] $inner [expr {$x + $half}] $end
         }
-        box [format %.3fum [expr {$x - 0.1}]] -0.2um [format %.3fum [expr {$x + 0.1}]] -0.1um
+        set label_y [expr {$edge eq "top" ? -0.15 : $bottom_pin_y + 0.15}]
+        box [format %.3fum [expr {$x - 0.1}]] [format %.3fum [expr {$label_y - 0.05}]] \
+            [format %.3fum [expr {$x + 0.1}]] [format %.3fum [expr {$label_y + 0.05}]]
         label $net c metal2
-        port make
+        if {$net ni $labelled} {
+            port make
+            lappend labelled $net
+        }
     }
 
     # Save the unit ahead of the array

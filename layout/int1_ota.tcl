@@ -12,6 +12,7 @@ proc int1_ota {} {
 
     # Set floorplan constants (um)
     set center 18.0
+    set ::int1_axis(caudsm_int1_ota) $center
     set twin_gap 1.0
     set ring_width 0.45
     set ring_clear 0.5
@@ -21,16 +22,14 @@ proc int1_ota {} {
     set well_margin 0.25
 
     # Set pin and trunk positions relative to the centre line
-    set pins {oap -17 0.4 vbp -12 0.4 vbnc -9 0.4 vbn -6 0.4 vssa -3 1.0 vgp -1 0.4
-              vgn 1 0.4 vdda 3 1.0 vbpc 7 0.4 cmfb 12 0.4 oan 17 0.4}
-    set links {fa -5 fb 5 tail 0 na -6 nb 6}
-    foreach {net offset width} $pins {
-        set trunk_x($net) [expr {$center + $offset}]
+    # Shared nets get a trunk on each side, so the two halves of the OTA stay mirror images.
+    set pins {oap -17 0.4 cmfb -14 0.4 vbp -12 0.4 vbnc -9 0.4 vbpc -7.5 0.4 vbn -6.5 0.4
+              vdda -4 1.0 vssa -2.5 1.0 vgp -1 0.4 vgn 1 0.4 vssa 2.5 1.0 vdda 4 1.0
+              vbn 6.5 0.4 vbpc 7.5 0.4 vbnc 9 0.4 vbp 12 0.4 cmfb 14 0.4 oan 17 0.4}
+    set links {fa -5.5 fb 5.5 tail 0 na -6.5 nb 6.5}
+    foreach {net offset width} [concat $pins {*}[lmap {net offset} $links {list $net $offset 0.4}]] {
+        lappend trunk_x($net) [expr {$center + $offset}]
         set trunk_w($net) $width
-    }
-    foreach {net offset} $links {
-        set trunk_x($net) [expr {$center + $offset}]
-        set trunk_w($net) 0.4
     }
 
     # Define drawing helpers
@@ -110,13 +109,15 @@ proc int1_ota {} {
         foreach x $strips {apply $via1 $rect $x $y v}
     }}
 
-    # Draw a metal1 gate bar over the pads with a via stack to the trunk
-    set gatebar {{rect via1 via2 gates y x} {
-        set xmin [tcl::mathfunc::min {*}$gates $x]
-        set xmax [tcl::mathfunc::max {*}$gates $x]
+    # Draw a metal1 gate bar over the pads with a via stack to each trunk
+    set gatebar {{rect via1 via2 gates y xs} {
+        set xmin [tcl::mathfunc::min {*}$gates {*}$xs]
+        set xmax [tcl::mathfunc::max {*}$gates {*}$xs]
         apply $rect metal1 [expr {$xmin-0.16}] [expr {$y-0.115}] [expr {$xmax+0.16}] [expr {$y+0.115}]
-        apply $via1 $rect $x $y h
-        apply $via2 $rect $x $y 0.4
+        foreach x $xs {
+            apply $via1 $rect $x $y h
+            apply $via2 $rect $x $y 0.4
+        }
     }}
 
     # Split strips into even and odd indices
@@ -144,8 +145,8 @@ proc int1_ota {} {
     set pair_y [expr {$pair_pad - 0.275 - $pair_fw/2.0}]
     set pair [apply $device pair nfet_01v8_lvt [expr {$pair_fw*$pair_fingers}] $pair_l $pair_fingers $center $pair_y]
 
-    # Keep the dummies on their own diffusion with every terminal on vssa, because only such
-    # a device is dropped by netgen (ignore shorted), and a dummy sharing the pair diffusion cannot be.
+    # Keep the dummies on their own diffusion with gate, source and drain on one net, because only
+    # such a device is dropped by netgen (ignore shorted), and a dummy sharing the pair diffusion cannot be.
     set dummy_half [expr {($pair_l + 0.58)/2.0}]
     set dummy_dx [expr {[dict get $pair half] + $dummy_gap + $dummy_half}]
     set pair_extent [dict get $pair half]
@@ -165,7 +166,9 @@ proc int1_ota {} {
 
     # Draw the guard ring of the input group
     set top_half [expr {max($pair_extent, [dict get $tail half]) + $ring_clear + 0.1}]
-    set top_half [expr {max($top_half, abs($trunk_x(vbn) - $center) + 0.5)}]
+    foreach x $trunk_x(vbn) {
+        set top_half [expr {max($top_half, abs($x - $center) + 0.5)}]
+    }
     set ring1_bottom [expr {[dict get $tail bottom] - $ring_clear - $ring_width}]
     apply $ring $rect psd psc [expr {$center-$top_half-$ring_width}] $ring1_bottom \
         [expr {$center+$top_half+$ring_width}] $ring_top $ring_width
@@ -190,7 +193,9 @@ proc int1_ota {} {
     # Draw the n-well and its guard ring
     set gate_reach 0
     foreach net {vbp vbpc vbnc cmfb} {
-        set gate_reach [expr {max($gate_reach, abs($trunk_x($net) - $center) + 0.5)}]
+        foreach x $trunk_x($net) {
+            set gate_reach [expr {max($gate_reach, abs($x - $center) + 0.5)}]
+        }
     }
     set well_half [expr {max($twin_gap/2.0 + 2*max($source_half, $pcas_half) + 0.18 + $ring_clear, \
         $gate_reach) + $ring_width}]
@@ -270,11 +275,19 @@ proc int1_ota {} {
     set xmax [tcl::mathfunc::max {*}$b_centres $trunk_x(vgn)]
     apply $rect metal3 [expr {$xmin-0.2}] [expr {$pair_pad-0.2}] [expr {$xmax+0.2}] [expr {$pair_pad+0.2}]
 
-    # Tie each dummy to the guard ring
+    # Tie each dummy to the tail
+    # The dummies face only the outer fa strips. On vssa they gave fa some
+    # 3 fF more capacitance to vssa than fb, on the tail fa sees the tail on
+    # both sides as fb does.
+    set dummy_strips {}
     foreach dummy $dummies {
         lassign [dict get $dummy strips] left right
         apply $rect metal1 [expr {$left-0.115}] [expr {$pair_pad-0.3}] [expr {$right+0.115}] \
-            [expr {$ring_top-$ring_width/2.0}]
+            [expr {$pair_pad+0.2}]
+        lappend dummy_strips $left $right
+    }
+    if {$dummy_strips ne ""} {
+        apply $rail $rect $via1 $dummy_strips [expr {$pair_y - 0.1875*$pair_fw}] $rail_h $trunk_x(tail)
     }
 
     # Wire the tail source
@@ -355,28 +368,33 @@ proc int1_ota {} {
         nb [list [expr {$ncas_y - [dict get $m8 rail]}] [expr {$sink_y + [dict get $m10 rail]}]]]
 
     # Draw the ring via stacks for the supplies
-    apply $via1 $rect $trunk_x(vssa) $ring1_y h
-    apply $via1 $rect $trunk_x(vssa) $ring2_y h
-    apply $via1 $rect $trunk_x(vdda) $nring_y h
+    foreach x $trunk_x(vssa) {
+        apply $via1 $rect $x $ring1_y h
+        apply $via1 $rect $x $ring2_y h
+    }
+    foreach x $trunk_x(vdda) {
+        apply $via1 $rect $x $nring_y h
+    }
 
     # Draw the trunks, the links and the pins
     # The vgn via2 sits on the B gate bars already, so its landing gets no second one.
     dict for {net ys} $landings {
-        set x $trunk_x($net)
         set half [expr {$trunk_w($net)/2.0}]
-        foreach y $ys {
-            if {$net ne "vgn"} {apply $via2 $rect $x $y $trunk_w($net)}
-        }
         if {[lsearch -exact $pins $net] >= 0} {
             set top -0.6
         } else {
             set top [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
         }
         set bottom [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
-        apply $rect metal3 [expr {$x-$half}] $bottom [expr {$x+$half}] $top
+        foreach x $trunk_x($net) {
+            foreach y $ys {
+                if {$net ne "vgn"} {apply $via2 $rect $x $y $trunk_w($net)}
+            }
+            apply $rect metal3 [expr {$x-$half}] $bottom [expr {$x+$half}] $top
+        }
     }
     foreach {net offset width} $pins {
-        set x $trunk_x($net)
+        set x [expr {$center + $offset}]
         set half [expr {$width/2.0}]
         apply $rect metal2 [expr {$x-$half}] -1.0 [expr {$x+$half}] 0
         apply $rect metal3 [expr {$x-$half}] -1.0 [expr {$x+$half}] -0.6

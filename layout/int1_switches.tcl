@@ -49,8 +49,8 @@ proc int1_switches {} {
     # block, and the right half mirrors the left. Center lanes 1 to 4 lie
     # between the center columns.
     set sidePins {
-        0 {vinp vinn}  1 {cs1bp cs1bn}  2 {vcm {}}   3 {tpp tpn}  4 {vgp vgn}
-        6 {y1p y1n}    7 {cap can}      9 {cbp cbn}  10 {vcmi {}}
+        0 {vinp vinn}  1 {cs1bp cs1bn}  2 {vcm vcm}   3 {tpp tpn}  4 {vgp vgn}
+        6 {y1p y1n}    7 {cap can}      9 {cbp cbn}   10 {vcmi vcmi}
     }
     set centerPins {1 cat 2 vbcm 3 cmfb 4 cbt}
 
@@ -151,12 +151,17 @@ proc int1_switches {} {
     }
 
     # Fix the cell width from the edge pins
-    # Seven clock pins and the supply pin sit outside each ring.
-    set clockCount [llength $nClockRows]
+    # Every clock has a pin outside each ring, so each clock row spans the
+    # whole cell and crosses both halves alike. The supply pins sit between
+    # the clock pins and the ring.
+    set edgeClocks [concat $nClockRows [lreverse $pClockRows]]
+    set clockCount [llength $edgeClocks]
+    set clockStart 2.5
     set ringOffset [expr {[lindex $sideLanes 0] - $pinPitch}]
-    set shift [expr {1.0 + $pinPitch*($clockCount - 1) + 2.0 - $ringOffset}]
+    set shift [expr {1.0 + $pinPitch*($clockCount - 1) + $clockStart - $ringOffset}]
     set center [expr {$shift + $centerSpan/2.0}]
     set width [expr {2.0*$center}]
+    set ::int1_axis(caudsm_int1_switches) $center
     set ringLeft [expr {$ringOffset + $shift}]
     set ringRight [expr {$width - $ringLeft}]
 
@@ -304,13 +309,9 @@ proc int1_switches {} {
         lappend pins $net [expr {[lindex $centerLanes $lane] + $center - $centerSpan/2.0}] 0.4
     }
     set index 0
-    foreach net $nClockRows {
-        lappend pins $net [expr {$ringLeft - 2.0 - $pinPitch*$index}] 0.4
-        incr index
-    }
-    set index 0
-    foreach net [lreverse $pClockRows] {
-        lappend pins $net [expr {$ringRight + 2.0 + $pinPitch*$index}] 0.4
+    foreach net $edgeClocks {
+        set offset [expr {$clockStart + $pinPitch*$index}]
+        lappend pins $net [expr {$ringLeft - $offset}] 0.4 $net [expr {$ringRight + $offset}] 0.4
         incr index
     }
 
@@ -354,19 +355,32 @@ proc int1_switches {} {
     }
     apply $rect nwell [expr {$ringLeft - 0.5}] [expr {$pRingBottom - 0.5}] [expr {$ringRight + 0.5}] [expr {$pRingTop + 0.5}]
 
-    # Tie the rings to the supply pins
-    foreach {net x ringY} [list vssa $ringLeft $nRingTop vdda $ringRight $pRingTop] {
-        apply $rect metal1 [expr {$x - 0.4}] [expr {$ringY - 1.1}] [expr {$x + 0.4}] [expr {$ringY + 0.115}]
-        apply $rect via1 [expr {$x - 0.25}] [expr {$ringY - 0.95}] [expr {$x + 0.25}] [expr {$ringY - 0.15}]
-        apply $rect metal2 [expr {$x - 0.5}] [expr {$ringY - 1.1}] [expr {$x + 0.5}] 0
-        lappend pins $net $x 1.0
+    # Tie the rings to the supply pins on both sides
+    # The vssa riser climbs over the ring corner, and the vdda tie leaves
+    # the n-well ring outwards to clear it.
+    foreach x [list $ringLeft $ringRight] side {-1 1} {
+        apply $rect metal1 [expr {$x - 0.4}] [expr {$nRingTop - 1.1}] [expr {$x + 0.4}] [expr {$nRingTop + 0.115}]
+        apply $rect via1 [expr {$x - 0.25}] [expr {$nRingTop - 0.95}] [expr {$x + 0.25}] [expr {$nRingTop - 0.15}]
+        apply $rect metal2 [expr {$x - 0.5}] [expr {$nRingTop - 1.1}] [expr {$x + 0.5}] 0
+        lappend pins vssa $x 1.0
+        set tie [expr {$x + $side*1.3}]
+        apply $rect metal1 [expr {min($x, $tie - $side*0.5)}] [expr {$pRingTop - 0.9}] \
+            [expr {max($x, $tie - $side*0.5)}] [expr {$pRingTop + 0.115}]
+        apply $rect metal1 [expr {$tie - 0.5}] [expr {$pRingTop - 0.9}] [expr {$tie + 0.5}] [expr {$pRingTop + 0.115}]
+        apply $rect via1 [expr {$tie - 0.25}] [expr {$pRingTop - 0.75}] [expr {$tie + 0.25}] [expr {$pRingTop - 0.05}]
+        apply $rect metal2 [expr {$tie - 0.5}] [expr {$pRingTop - 0.9}] [expr {$tie + 0.5}] 0
+        lappend pins vdda $tie 1.0
     }
 
     # Label the pins
+    set labelled {}
     foreach {net x pinWidth} $pins {
         apply $rect metal2 [expr {$x - $pinWidth/2.0}] -0.5 [expr {$x + $pinWidth/2.0}] 0
         label $net c metal2
-        port make
+        if {$net ni $labelled} {
+            port make
+            lappend labelled $net
+        }
     }
 
     # Save the cell and its devices
