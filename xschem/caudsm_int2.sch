@@ -462,7 +462,7 @@ T {refresh, twin} 2900 -520 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -640 0 0 {name=CCP model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 700 -670 0 0 {name=lcc1 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 700 -610 0 0 {name=lcc2 sig_type=std_logic lab=y2p}
-T {CMFB sense, 2 units, top plate on cmfb: with the sink gates it sets the CM loop, the pairs only refresh it} 730 -660 0 0 0.2 0.2 {}
+T {CMFB sense, 2 units, top plate on cmfb: raises the outputs' share of cmfb from 0.35 to 0.41} 730 -660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -640 0 0 {name=CCN model=cap_mim_m3_1 W=5 L=5 MF=2 spiceprefix=X}
 C {lab_pin.sym} 900 -670 0 0 {name=lcc3 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 900 -610 0 0 {name=lcc4 sig_type=std_logic lab=y2n}
