@@ -4,9 +4,11 @@ caudsm self-test path on transistors: the controller shorts a +0.30 V differenti
 .param vin_diff=0.30 tclk0=0 ten=100n trst=50n tstart=843.75n
 .include selftest_fixture.spice
 
-* the step control of the density deck
+* Take the density deck's step control, with the trapezoidal rule damped
+* Undamped, its ringing at 3 ns steps flipped the SR latch late in a phase at tt, and dout then
+* disagreed with the controller's count. xmu=0.4 costs no CPU time.
 .tran 1n 11.6u 0 3n
-.options klu chgtol=1e-13 trtol=14
+.options klu chgtol=1e-13 trtol=14 xmu=0.4
 
 .control
 set num_threads=1

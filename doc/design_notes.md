@@ -192,12 +192,13 @@ continuous answer moved, to tails of 24.0 and 17.7 uA.
 
 ## The drawn first integrator
 
-`layout/caudsm_int1.tcl` draws the cell in three parts side by side (the OTA, the capacitor array
-and the switches, each a proc in its own file) and joins them with straight metal3 tracks above
-the parts, one for each net, each pin dropping onto its track with a metal2 stub. Every Cint1,
-Cs1 and CMFB unit is one cap_mim_m3_1 of 5 x 5 um in a single 8 x 6 array with a ring of grounded
-dummies. Cint1 and Cs1 are common-centroid across the two halves, and the halves mirror each other.
-The input pair is A B B A with a grounded dummy finger at each end.
+`layout/caudsm_int1.tcl` draws the cell from three parts, each a proc in its own file: the
+switches, the capacitor array and the OTA. Every Cint1, Cs1, CMFB sense and refresh unit is one
+cap_mim_m3_1 of 5 x 5 um in a single array with a ring of grounded dummies, and every net of the
+array keeps its centroid at the array's centre. The input pair is A B B A with a dummy finger at
+each end. The first drawing placed the three parts side by side under one wide channel of
+straight metal3 tracks. The notes below follow that drawing, and "Mirrored halves" gives the
+present one.
 
 The first join settled to 1.6 % at ss_cold and 2.4 % at ss_hot (settle bench, extracted,
 signoff/caudsm_int1.toml), against 0.05 % on the schematic. OTA1's unity-gain frequency at ss_hot
@@ -230,6 +231,41 @@ wrapper had estimated.
 The extracted netlist carries the MIM bottom plates (y1p has 47 fF to ground, cs1bp 37 fF), so
 the wrapper `spice/caudsm_int1_wl.spice` no longer adds estimates.
 
+### Mirrored halves
+
+The present drawing (commit 321c7f5, 147.5 x 156.9 um) stacks the parts on one vertical mirror
+axis: the switches at the top, turned upside down, a 14 um channel, the capacitor array, a 5.6 um
+channel, and the OTA at the bottom. The old channel took about 82 um of the cell's 134 um height.
+Each differential pair shares one channel level, its p track on one side of the axis and its n
+track on the other, and every shared net (clocks, biases, vcmi, vcm, cmfb, vdda, vssa) spans the
+axis evenly, with a pin at both edges of the switch row. Each side of the array holds one column
+of sense units (CCP on the left, CCN on the right) that borders two Cint1 units of each half. The
+two end dummies of the input pair are tied to tail, because on vssa they faced only the outer fa
+strips and gave fa 3 fF more than fb.
+
+The extraction gives these figures (`tclsh scripts/couplings.tcl
+build/extracted/caudsm_int1_joined.spice`, which the own rows int1_clock_coupling and
+int1_pair_vssa of caudsm_int1.toml read with limits of 0.01 fF and 1 fF):
+
+| pair | to vssa, first drawing (fF) | to vssa, mirrored (fF) |
+|---|---|---|
+| tpp, tpn | 16.58, 20.48 | 6.61, 6.82 |
+| vgp, vgn | 25.64, 30.84 | 15.39, 15.13 |
+| y1p, y1n | 39.44, 36.55 | 26.58, 26.71 |
+| oap, oan | 5.65, 5.42 | 2.63, 2.63 |
+| cs1bp, cs1bn | 25.36, 36.05 | 12.33, 12.33 |
+| cap, can | 25.38, 26.58 | 5.06, 5.06 |
+| cbp, cbn | 28.93, 28.50 | 6.49, 6.50 |
+| fa, fb | 5.20, 0.60 | 1.53, 1.08 |
+| na, nb | 7.85, 7.41 | 7.81, 7.81 |
+
+Every clock now couples equally to tpp and tpn and to vgp and vgn, to the printed 0.0001 fF
+(largest couplings p2eb 0.41 fF to each top plate, p1eb 0.41 fF, rstb 0.39 fF to each virtual
+ground). The first drawing's largest difference was 0.079 fF (p1b to tpn alone). What is left
+between the halves comes from the A B B A input pair, which is common-centroid and so cannot be a
+mirror image (vgp and vgn 0.26 fF apart, fa and fb 0.45 fF), and from the corridor of the array,
+where each pair changes level at the axis (tpp and tpn 0.21 fF apart).
+
 ## OTA2 against the capacitor table
 
 After the swing change and the new characterisation, the optimiser's continuous answer for OTA2
@@ -247,13 +283,21 @@ gain alone drifts it by 0.07 mV input-referred at tt. A +5 mV input read +4.98 m
 mismatch, schematic). The comparator's offset comes from a ramp of 2.7 mV a cycle, and enters the
 total divided by the loop's DC gain, so it adds at most 8e-6 of itself.
 
-With int1 extracted and no mismatch, the bench reads -1.30 mV at tt (commit 3bc8615, the same
-over 8 and 16 cycles), against -0.0006 mV on the schematic. The drawn halves are not equal: the
-joining tracks of the n side run further, because the capacitor array and the switches mirror
-about their own centre lines, and cs1bn has 34 fF to ground against 23 fF for cs1bp. The
-systematic part is small against the 12 mV row, and equalising the track lengths is left for the
-next layout change. Note that the extracted devices are single fingers, each with its own
-mismatch draw, so the samples differ from the schematic's.
+With int1 extracted and no mismatch, the first drawing read -1.31 mV at tt against -0.0006 mV on
+the schematic. Its halves were not mirror images, and a few clock stubs crossed only the n side:
+p1b, p2b and rstb coupled to tpn and not to tpp, and p2eb and p1eb differed by up to 0.064 fF
+between tpp and tpn. Those couplings, not the unequal ground capacitance of cs1bp and cs1bn
+(25.4 and 36.0 fF), set the offset. Three runs of the offset bench at tt on copies of that
+extraction (commit 8499f00) show it:
+
+| copy of the first drawing's extraction | offset (mV) |
+|---|---|
+| as extracted | -1.3055 |
+| every clock's coupling to tpn and vgn set to its coupling to tpp and vgp | +0.0062 |
+| cs1bn's capacitance to vssa set to cs1bp's | -1.3099 |
+
+The drawing of commit 321c7f5 mirrors the halves (see "Mirrored halves"), and the bench reads
++0.0018 mV at tt on its extraction.
 
 ## vcmi range
 
@@ -818,6 +862,17 @@ analysis of the ideal loop found (95 to 97 ones from any start state), and the d
 limits (92 to 99 ones) are judged at that resolution. The benches not named in this section keep
 their step control, so their figures do not move.
 
+selftest_tr also damps the trapezoidal rule (`xmu=0.4`). In the clean-clone CI run of d51fdaa
+its frame check failed at tt: the controller counted 66 ones and the bench read 65 from dout. In
+that deck dout rang by up to 50 mV around either rail with a 6 ns period, twice the 3 ns step,
+which is the undamped rule's ringing, and in two of 160 cycles (y2 at -33 and +65 mV at the
+decision) dout changed state 28 ns into phase 1, after the bench's read at 25 ns and before the
+controller's capture. The same deck read 64 and 64 with `method=gear` (705 against 725 CPU
+seconds at ff_cold) and 65 and 65 with `xmu=0.4` (204 against 214 s at tt), with dout within
+1 mV of a rail at every read (runs on a clone of d51fdaa through a scratch configuration, two at a time).
+The density and model_agree decks keep the undamped rule, and whether their counts carry such
+flips was not checked.
+
 Measured on dc_density at tt, with two or three other simulations on the 8-core machine, the
 whole-modulator transient took 570 CPU seconds with the old step control (3.50 s a clock cycle
 over the 163 cycles) and 261 s with the new one (1.60 s a cycle), 2.2 times faster. The
@@ -917,28 +972,32 @@ ff_cold either way.
 
 ## Output common mode under mismatch
 
-Without mismatch the start-up rows were met (int1 18.6 mV at ff_cold), but with eight fixed-seed
-mismatch samples at ff_cold int1 read 15.1 to 27.3 mV and four samples missed the 20 mV row
-(startup bench, extracted int1, commit 7cca312). The start-up window now also prints the mean
-error at the end of each phase (`int1_cm_p1_mv` and the like), which splits the error into three
-parts:
+Each integrator's CMFB has a fixed sense capacitor from each output to cmfb (CCP and CCN, four
+units in int1 and two in int2) and two refresh pairs that take turns. In each phase one pair sits
+between (vcmi, vbcm) and takes the level shift, and the other sits between the outputs and cmfb
+and hands that charge to the sense capacitors. The vbcm replica in caudsm_bias has four times the
+fingers of the first design at the same density (10 uA in its output branch).
 
-- a mean that alternates by phase, -5.1 mV at the end of phase 1 and +6.9 mV at the end of
-  phase 2 (ff_cold, no mismatch);
-- a peak of +18.6 mV at the end of every phase 2 in which int1 takes its large step (D = 0, about
-  +0.33 V differential), against about +4 mV after the small steps;
-- under mismatch, a shift common to both phases, with a spread of 4.6 mV for int1 and 3.1 mV for
-  int2, and the two integrators moving together from sample to sample, which points at the
-  shared vbcm.
+### The fault
 
-The two CMFB capacitor pairs do not keep the charge they are reset to. The sink gates (M9 and
-M10, about 0.5 pF) sit on cmfb, six to seven times the 106 fF of a pair, and any change of cmfb
-while a pair is connected is paid for with that pair's charge: during phase 2 cmfb rose 0.9 mV
-and pair A lost 6.4 mV, which is the output CM's rise over the phase (a copy of the startup deck
-at ff_cold with the pair nodes saved, extracted int1). The reset itself lands both pairs about
-alike (+7.8 and +6.6 mV from the charge of their reset switches), so the switch charge sets a
-common offset but not the difference between the pairs. The following variants of that deck were
-run once each at ff_cold without mismatch, editing the extracted int1 and the schematics:
+With only the two refresh pairs, eight fixed-seed mismatch samples at ff_cold gave int1 15.1 to
+27.3 mV against the 20 mV row (startup bench, extracted int1, commit 7cca312), and in the CI run
+of e90aeac 11.3 to 24.9 mV at tt and 13.7 to 29.9 mV at ff_cold. Without mismatch int1 read
+18.6 mV at ff_cold. The end-of-phase means split the error into a mean that alternated by phase
+(-5.1 mV after phase 1, +6.9 mV after phase 2), a peak of +18.6 mV after each large step of int1,
+and under mismatch a shift common to both phases and to both integrators, which pointed at the
+shared vbcm.
+
+The pairs were the only capacitance between the outputs and cmfb, and the sink gates (M9 and M10,
+about 0.5 pF) sat on cmfb beside them. A pair of 106 fF therefore moved cmfb by a sixth of a
+change of the output CM, and any change of cmfb while a pair was connected was paid for with that
+pair's charge (pair A lost 6.4 mV while cmfb rose 0.9 mV in phase 2, ff_cold). The CM loop's time
+constant is tau = C_L/(beta gm), with gm the sinks' and beta the outputs' share of the capacitance
+on cmfb, so beta of 0.17 held OTA1's CM unity gain near 25 MHz (ota1_ph1, ff_cold, CI run of
+e90aeac), while its differential loop ran at 140 MHz.
+
+These variants kept the structure and changed a size. Each was run once at ff_cold without
+mismatch (startup bench, extracted int1, commit 7cca312):
 
 | variant | int1 worst (mV) | phase 1, phase 2 mean (mV) |
 |---|---|---|
@@ -951,69 +1010,83 @@ run once each at ff_cold without mismatch, editing the extracted int1 and the sc
 | sinks and replica sink at L = 2 um, same W/L | 8.6 | +4.0, +1.7 |
 | OTA1 tail as an ideal 50 uA source | 17.0 | -12.7, +4.7 |
 
-The 2 um sinks read best, but they slow the CM loop to the point where the end-of-phase figure is
-mostly what is left of the edge transients (+8.4 mV still decaying at the end of phase 1), so that
-result is not a settled one. Larger CMFB capacitors attack the charge sharing directly and keep
-the CM loop fast, but they need four more units in the drawn capacitor array, whose inner 6 x 4
-units are all taken. Neither is in this change.
+A replica with four times its fingers took the samples to 13.2 to 18.1 mV, but the late-clock
+start-up then read 26.8 mV at ff_cold (CI run of c347313), so it was taken back at that time.
 
-What this change does fix is the part that mismatch adds through vbcm. The replica in caudsm_bias
-ran at 2.5 uA with a 4 x 1 um diode, so its own mismatch moved vbcm for both OTAs. Every replica
-device now has four times its fingers at the same current density (10 uA a branch, 36 uW more),
-which halves the spread of its threshold mismatch. Without mismatch this also moved int1 at
-ff_cold from 18.6 to 14.8 mV and int2 from 9.7 to 7.2 mV. The larger diode puts four times the
-capacitance and transconductance on vbcm, which the four CMFB pairs kick at every edge, but that
-cause of the shift was not isolated. The mismatch samples after the change are
-in the table below (startup bench, ff_cold, extracted int1). A sample number has the same seed in
-both columns, but the replica's own draws differ, because its devices changed.
+### The fix
 
-| sample | int1 before (mV) | int1 after (mV) | int2 before (mV) | int2 after (mV) |
-|---|---|---|---|---|
-| none | 18.6 | 14.8 | 9.7 | 7.2 |
-| 1 | 22.9 | 18.1 | 9.5 | 6.2 |
-| 2 | 15.9 | 14.3 | 8.4 | 7.2 |
-| 3 | 23.3 | 17.4 | 13.4 | 9.5 |
-| 4 | 15.1 | 14.4 | 6.7 | 6.2 |
-| 5 | 18.6 | 13.2 | 10.7 | 7.1 |
-| 6 | 22.0 | 14.4 | 12.9 | 8.0 |
-| 8 | 27.3 | 18.0 | 15.3 | 9.4 |
+Splitting each sink, with cmfb on a fraction f of it and the rest on vbcm, was rejected on paper.
+The part on cmfb has f gm and f Cg, so tau = (C_L/gm)(1/f + Cg/Cs), which is never shorter than at
+f = 1, and a given current mismatch needs 1/f times the shift of cmfb, which is the output CM
+error. A fixed sense capacitor Cs on each output raises beta instead. With 2 x 212 fF in int1,
+beta is 424/(424 + 106 + 500) = 0.41. The refresh pairs set the level and leave the charge of
+their switches as an error of q over the pair's capacitance, whatever Cs is, so they and their
+switches were kept as they were.
 
-Sample 8 after the change was run from the sample-8 deck of the earlier run with the new bias
-cell put in. Sample 7 (16.3 mV before) and the mismatch samples at tt were not run after the
-change. The own rows `int1_startup_mismatch` and `int2_startup_mismatch` judge both integrators
-with eight samples at tt and ff_cold. The part of the error that the capacitor pairs' charge
-sharing sets (14.8 mV of int1's figure at ff_cold without mismatch) is still there, and it is the
-next thing to fix.
+The sense capacitance was chosen on the schematic (startup bench, ideal capacitors in a copy of
+both integrators' netlists, int2 at two fifths of int1's value, small replica, tree of commit
+8499f00):
 
-The larger replica was taken back after the first full CI run with it (commit c347313): the
-late-clock start-up row read 26.8 mV at int1 at ff_cold, against 20 mV and against 18.6 mV with
-the small replica. The larger diode puts four times the capacitance on vbcm, and with the clock
-starting 0.5 us after en it has not settled when the reset ends; that was not run before the
-change. The bias cell is therefore the one of commit 7cca312 again, and int1_startup_mismatch
-stays on the pending list with the attempts above (switch width, early phases, CMFB capacitors
-twice the area, 500 fF on cmfb, sink length, and the larger replica). int2_startup_mismatch is met
-with the small replica (6.7 to 15.3 mV at ff_cold in the samples above).
+| sense capacitor a side, int1 | int1 ff_cold (mV) | int1 tt (mV) | int1 ff_cold, 8 samples (mV) |
+|---|---|---|---|
+| none | 13.7 | 4.4 | 10.4 to 19.6 |
+| 200 fF | 6.8 | 1.0 | 3.8 to 13.8 |
+| 400 fF | 5.6 | 1.3 | 2.3 to 14.0 |
+| 800 fF | 80.3 | 61.6 | not run |
 
-Without mismatch the locked start-up rows read as follows before and after the change (startup
-bench, extracted int1). The worst corner moved from 18.6 to 15.5 mV, but int1 got worse at both
-slow corners, where its phase-2 mean now reads +7.1 mV (ss_hot) and +6.1 mV (ss_cold). Why the
-larger replica moves the slow corners that way was not looked into.
+At 800 fF the common mode had not converged within the window. The cause was not looked into.
+200 fF (four units) was taken, because 400 fF gained nothing under mismatch. What was left under
+mismatch was the shift common to both integrators, with a sigma of 3.5 mV. The larger replica
+was put back for it. With the sense capacitors it no longer slows the late-clock start-up:
+4.4 mV at ff_cold on the schematic. Its devices are in the bias cell's schematic with their
+reasons.
 
-| row | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| int1_startup before (mV) | 14.6 | 12.7 | 11.8 | 18.6 |
-| int1_startup after (mV) | 14.5 | 15.5 | 14.5 | 14.8 |
-| int2_startup before (mV) | 3.2 | 4.0 | 4.4 | 9.7 |
-| int2_startup after (mV) | 3.2 | 2.0 | 2.3 | 7.2 |
+The figures with both changes, schematic of commit 529e8e2 and int1's mirrored extraction of
+commit 321c7f5 (startup and startup_late_clock benches, one `signoff sim` run each):
 
-int1's settling error after the change reads 0.0133 % at ss_hot and 0.0016 % at ff_cold (settle
-bench, extracted int1), against 0.012 % and 0.0009 % in the README's CI run of ab050bb. The
-settle bench was not run on this change's parent, so the small rise is not attributed.
+| row | schematic | int1 extracted |
+|---|---|---|
+| int1_startup, tt / ss_hot / ss_cold / ff_cold (mV) | 0.89 / 1.51 / 2.11 / 4.55 | 2.10 / 2.88 / 2.37 / 5.57 |
+| int2_startup (mV) | 0.37 / 1.25 / 1.80 / 2.37 | 0.71 / 1.45 / 1.89 / 1.61 |
+| startup_late_clock, int1 (mV) | 1.22 / 3.45 / 4.38 / 4.42 | 4.51 / 3.39 / 2.62 / 11.27 |
+| int1_startup_mismatch, 8 samples at tt and 8 at ff_cold (mV) | 0.50 to 6.68 | 0.99 to 9.00 |
+| int2_startup_mismatch (mV) | 0.45 to 5.34 | 0.75 to 5.17 |
 
-With int1's fingers joined in its extraction, each joined device draws its mismatch once, so the
-samples are new draws. In the clean-clone CI run of e90aeac int1_startup_mismatch read 11.3 to
-24.9 mV at tt and 13.7 to 29.9 mV at ff_cold (four samples over 20 mV), and int2_startup_mismatch
-2.26 to 11.0 mV and 5.96 to 17.5 mV. The row stays pending until the CMFB's structure changes.
+The sense capacitors load OTA1's outputs, and the settle bench shows it. With four units it reads
+0.125 % at ss_hot and 0.099 % at ss_cold on the drawn cell (CI run of d51fdaa), against 0.012 %
+and 0.077 % before, and 0.017 % at ss_hot on the schematic. The capacitor optimiser, given 265 fF
+of CMFB load a side in place of its 53 fF, asks for 90 uA in OTA1's tail in place of 50 uA to
+hold its 1.5 ns target (scripts/capopt_run.tcl on a copy of data/capopt_inputs.txt). Its inputs
+were not changed. Two units a side were also drawn and extracted (sense_units 2 in
+layout/int1_caps.tcl, one `signoff sim` run a corner):
+
+| int1 drawn, extracted | four units | two units |
+|---|---|---|
+| settle, ss_hot / ss_cold (%) | 0.125 / 0.099 | 0.028 / 0.044 |
+| int1_startup, worst corner (mV) | 5.57 | 4.47 |
+| startup_late_clock, ff_cold (mV) | 11.27 | 14.57 |
+| startup_late_clock, ff_cold, 8 mismatch samples (mV) | 6.5 to 16.8 | 8.3 to 21.8 |
+| int1_startup_mismatch, 16 samples (mV) | 0.99 to 9.00 | 1.33 to 7.77 |
+
+Four units were kept. The settle row keeps 0.075 % of its 0.2 % and the late-clock row 8.7 mV of
+its 20 mV, where two units leave 5.4 mV and one mismatch sample over the limit.
+
+At a late clock start the first phase after the reset carries most of the error (-14.6 mV at
+ff_cold with two units, -8.4 mV one phase later, decaying to the steady -1 to -4 mV within ten
+phases). During the reset cmfb is held on vbcm, and at release it settles where the sinks need
+it, 3.5 mV lower at ff_cold. The charge for that move of the sink gates comes out of the sense and
+refresh capacitors, which multiplies it by 1 + Cg/Cs at the outputs. rstb also couples 0.69 fF
+onto cmfb through the wiring of the CMFB reset switch, and its rise at the release adds about
+4 mV with two units. Holding each OTA in a follower during the reset, so that the CM loop has
+settled before the release, would remove the first part. It was not tried.
+
+The CM loop is now about four times faster. OTA1's CM unity gain reads 97 MHz at ff_cold and
+88 MHz at tt in phase 1, and OTA2's 95 and 88 MHz. OTA1's CM phase margins fell from 82 to 96
+degrees to 78 to 80 degrees, and OTA2's moved from 68 to 84 degrees to 75 to 82 degrees (ota
+benches on the schematic with the sense capacitors, against the CI run of e90aeac). The
+differential gain and phase margin barely moved, and the settle bench read 0.014 % at tt on the
+extraction. The final CI run's figures are in the
+README.
 
 ## OTA benches at the circuit's own common mode
 
