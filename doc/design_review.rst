@@ -139,16 +139,16 @@ in the README's results table or in the design notes.
      - ``make review-crossed`` (benches/crossed.toml), run outside CI.
    * - 16
      - Under mismatch int1's start-up CM error read 15.1 to 27.3 mV over eight samples at ff_cold,
-       against 20 mV. The sink gates on cmfb (about 0.5 pF) take charge from each 106 fF CMFB pair
-       whenever cmfb moves, and the small vbcm replica's own mismatch shifts both integrators'
-       CM together.
+       against 20 mV. The two CMFB refresh pairs (106 fF each) were the only capacitance from
+       the outputs to cmfb, beside about 0.5 pF of sink gates, and the small vbcm replica's own
+       mismatch shifted both integrators' CM together.
      - Breaks the start-up rows under mismatch
-     - Not fixed. A vbcm replica with four times its fingers halved the mismatch spread (13.2 to
-       18.1 mV over the same samples) but took the late-clock start-up at ff_cold to 26.8 mV and
-       was taken back. The charge-sharing part needs larger CMFB capacitors, for which the drawn
-       array has no room. int1_startup_mismatch stays pending with the attempts in the design
-       notes.
-     - Own rows int1_startup_mismatch and int2_startup_mismatch, eight samples at tt and ff_cold.
+     - A fixed sense capacitor from each output to cmfb in both integrators (4 units a side in
+       int1, 2 in int2), which takes OTA1's CM unity gain from 25 to 97 MHz at ff_cold, and the
+       vbcm replica at four times its fingers. The sizes and the variants run are in the design
+       notes ("Output common mode under mismatch").
+     - Own rows int1_startup_mismatch and int2_startup_mismatch, eight samples at tt and
+       ff_cold, and the locked start-up rows, in the clean-clone CI run of d51fdaa.
    * - 17
      - The gain, phase-margin and swing benches held each OTA's output CM exactly on vcmi, where
        the SC CMFB leaves it 1 to 9 mV off and differently in each phase, and the swing bench
@@ -160,6 +160,19 @@ in the README's results table or in the design notes.
        took over 20 minutes at ff_cold. That part is open.
      - The ota1_ph1, ota1_ph2, ota2_ph1 and ota2_ph2 benches at every corner, which print the
        held offsets; the swing bench.
+   * - 18
+     - int1's drawn halves were not mirror images. tpp and tpn had 16.6 and 20.5 fF to ground,
+       vgp and vgn 25.6 and 30.8 fF, and the stubs of p1b, p2b and rstb crossed tpn alone, which
+       gave a systematic offset of -1.31 mV at tt. The design notes blamed cs1bn's larger
+       capacitance to ground.
+     - Offset and CM error on every part
+     - int1 drawn again on one mirror axis (147.5 x 156.9 um). Every clock couples equally to
+       tpp and tpn and to vgp and vgn, and each pair's capacitance to vssa matches within
+       0.46 fF. Equalising the clocks' couplings in a copy of the old extraction gave +0.006 mV
+       and equalising cs1bn's capacitance -1.310 mV, and the notes now say so.
+     - Own rows int1_clock_coupling and int1_pair_vssa of caudsm_int1.toml
+       (scripts/couplings.tcl), in the clean-clone CI run of d51fdaa. The offset bench reads
+       +0.0018 mV at tt on the new extraction (design notes, "Offset bench").
    * - 20
      - The model referred all noise to the input with one factor, (1 - beta) Cint/Cs, which read
        int1's noise as 672 uV a sample at tt where the charge left on the virtual ground gives

@@ -10,10 +10,12 @@ step.
 The loop is the delayed two-integrator form with NTF = (1 - z^-1)^2. The first integrator takes
 1/4 of the input and of the DAC, the second 1/2 of the first integrator's output and 1/4 of the
 DAC. Both integrators are bottom-plate sampled on folded-cascode OTAs with switched-capacitor
-common-mode feedback. The capacitors and the OTA currents are chosen by an optimiser that
-minimises the worst time constant tau = C_load/(beta Gm) of each clock phase (after Abcarius,
-"High-Speed/Low-Cost Delta-Sigma Modulation Techniques for Analog-to-Digital Conversion", McGill
-University, 1998, section 3.3.1), under a crossover bound that keeps each loop's phase margin.
+common-mode feedback, a fixed sense capacitor from each output to the sink gates with two refresh
+pairs that take turns. The sampling and integrating capacitors and the OTA currents are chosen by
+an optimiser that minimises the worst time constant tau = C_load/(beta Gm) of each clock phase
+(after Abcarius, "High-Speed/Low-Cost Delta-Sigma Modulation Techniques for Analog-to-Digital
+Conversion", McGill University, 1998, section 3.3.1), under a crossover bound that keeps each
+loop's phase margin.
 
 ```
             vinp/vinn                    y1p/y1n                    y2p/y2n
@@ -102,18 +104,20 @@ The SNDR row is out of reach for this loop at OSR 32: the ideal loop's median is
 tones and 55.16 dB over 16 noise seeds on the bench's tone and FFT, and the model's median is 54.73
 to 54.89 dB over the corners. It stays in `signoff/pending` with its reason, and CI prints that
 list. The three recorded attempts are in doc/attempts/, one file each, and signoff reports the row
-as unmet and recorded as out of reach. int1's start-up common mode under mismatch (24.9 mV at tt
-and 29.9 mV at ff_cold against 20 mV) is the other pending row.
+as unmet and recorded as out of reach.
 
 ![caudsm_int1 layout](doc/caudsm_int1_layout.png)
 
-The layout above (276 x 134 um) is rendered from the built GDS by `make layout-png`: the OTA on the
-left, the capacitor array in the middle, the switches on the right, and the joining tracks above
-them. `signoff run signoff/caudsm_int1.toml` checks it with the kit's DRC decks, matches it against
-the schematic with netgen, and settles it on its extraction. That run ends `SIGNOFF OPEN`: its
-settle row stays on the pending list, because signoff judges a row of kind analog as met only when
-every cell of its bench is drawn, and the clock generator, bias, DAC and int2 are schematics. The
-same locked row is met in `signoff/caudsm.toml`, with int1 extracted.
+The layout above (147.5 x 156.9 um) is rendered from the built GDS by `make layout-png`. Its two
+halves are mirror images about the vertical axis: the switches at the top, the capacitor array in
+the middle and the OTA at the bottom, joined by two short channels. `signoff run
+signoff/caudsm_int1.toml` checks it with the kit's DRC decks, matches it against the schematic
+with netgen, reads the symmetry of its extraction (every clock's coupling to the two halves of
+the top plates and virtual grounds, and each pair's capacitance to vssa), and settles it on its
+extraction. That run ends `SIGNOFF OPEN`: its settle row stays on the pending list, because
+signoff judges a row of kind analog as met only when every cell of its bench is drawn, and the
+clock generator, bias, DAC and int2 are schematics. The same locked row is met in
+`signoff/caudsm.toml`, with int1 extracted.
 
 ## Set-up and use
 
@@ -206,7 +210,7 @@ Other targets:
 | `model/` | the real-number model, its testbenches and the model benches that simulate its parameters |
 | `rtl/` | the self-test controller |
 | `flow/` | the controller's OpenROAD flow script, its design configuration and constraints |
-| `scripts/` | the capacitor optimiser, the characterisation collector, the spectrum measurement, the plot and datasheet-table scripts, the layout renderer, the finger joiner, the run-cost monitor and the tool set-up |
+| `scripts/` | the capacitor optimiser, the characterisation collector, the spectrum measurement, the plot and datasheet-table scripts, the layout renderer, the finger joiner, the coupling check, the run-cost monitor and the tool set-up |
 | `data/` | the optimiser's inputs and the OTA characterisation (generated, see its header) |
 | `doc/` | the datasheet, the capacitor table (generated), the design review, the design notes and the SNDR row's three attempt records |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |

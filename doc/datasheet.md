@@ -14,10 +14,14 @@ The loop is the delayed two-integrator form with NTF = (1 - z^-1)^2 and STF = z^
     v[n]    = sign(y2[n])
 
 with u and v in units of 0.9 V. Both integrators are bottom-plate sampled on folded-cascode OTAs
-with switched-capacitor common-mode feedback. Their capacitors and OTA currents were chosen by an
+with switched-capacitor common-mode feedback: a fixed sense capacitor from each output to the
+sink gates, and two refresh pairs that take turns to restore its charge from vcmi and the bias
+cell's replica. The sampling and integrating capacitors and the OTA currents were chosen by an
 optimiser that minimises the worst time constant tau = C_load/(beta Gm) of each clock phase
-(doc/capacitors.md). The first integrator is drawn in Magic and every figure that involves it
-comes from its extracted layout.
+(doc/capacitors.md). Its fixed CMFB load is one refresh capacitor a side, so it does not see the
+sense capacitors, which slow OTA1's settling at ss_hot (design notes, "Output common mode under
+mismatch"). The first integrator is drawn in Magic and every figure that involves it comes from
+its extracted layout.
 
 ## Pins
 
@@ -247,8 +251,8 @@ an SNDR figure, because the noise dithers the 1-bit loop and a single run moves 
 |---|---|---|---|
 | schematics of the six leaf cells | `xschem/caudsm_*.sch` | `make netlist` | `build/xschem/*.spice` |
 | top cell and the integrators' wrappers | `spice/*.spice` | written by hand | `spice/` |
-| layout of caudsm_int1 (276 x 134 um, 0.037 mm2) | `layout/*.tcl` | `make layout` (Magic) | `build/layout/caudsm_int1.gds` |
-| extracted caudsm_int1, capacitance only | the layout | `signoff extract signoff/caudsm_int1.toml caudsm_int1` | `build/extracted/caudsm_int1.spice` |
+| layout of caudsm_int1 (147.5 x 156.9 um, 0.023 mm2) | `layout/*.tcl` | `make layout` (Magic) | `build/layout/caudsm_int1.gds` |
+| extracted caudsm_int1, capacitance only, fingers joined | the layout | `make extraction` (`signoff extract`, scripts/join_fingers.tcl) | `build/extracted/caudsm_int1_joined.spice` |
 | real-number model | `model/caudsm_model.sv` | | |
 | self-test controller | `rtl/caudsm_selftest.sv` | `make flow` (OpenROAD, sky130_fd_sc_hd) | `build/ctrl_flow` |
 
@@ -278,7 +282,7 @@ with each corner's crossover and phase margin marked.
 
 ![caudsm_int1 layout](caudsm_int1_layout.png)
 
-The drawn first integrator, 276 x 134 um: the OTA, the capacitor array and the switches.
+The drawn first integrator, 147.5 x 156.9 um, with its halves mirrored about the vertical axis: the switches at the top, the capacitor array and the OTA at the bottom.
 
 ## Unmet and open
 
