@@ -144,11 +144,14 @@ in the README's results table or in the design notes.
        mismatch shifted both integrators' CM together.
      - Breaks the start-up rows under mismatch
      - A fixed sense capacitor from each output to cmfb in both integrators (4 units a side in
-       int1, 2 in int2), which takes OTA1's CM unity gain from 25 to 97 MHz at ff_cold, and the
+       int1, 2 in int2), which takes OTA1's CM unity gain from 26 to 69 MHz at ff_cold, and the
        vbcm replica at four times its fingers. The sizes and the variants run are in the design
        notes ("Output common mode under mismatch").
-     - Own rows int1_startup_mismatch and int2_startup_mismatch, eight samples at tt and
-       ff_cold, and the locked start-up rows, in the clean-clone CI run of d51fdaa.
+       The sense capacitors slow OTA1: the settle row reads 0.125 % at ss_hot against 0.012 %
+       before, inside its 0.2 %.
+     - Own rows int1_startup_mismatch (0.99 to 9.00 mV) and int2_startup_mismatch (0.75 to
+       5.17 mV), eight samples at tt and ff_cold, and the locked start-up rows (at most 11.3 mV),
+       in the clean-clone CI run of 9cf2883.
    * - 17
      - The gain, phase-margin and swing benches held each OTA's output CM exactly on vcmi, where
        the SC CMFB leaves it 1 to 9 mV off and differently in each phase, and the swing bench
@@ -171,7 +174,7 @@ in the README's results table or in the design notes.
        0.46 fF. Equalising the clocks' couplings in a copy of the old extraction gave +0.006 mV
        and equalising cs1bn's capacitance -1.310 mV, and the notes now say so.
      - Own rows int1_clock_coupling and int1_pair_vssa of caudsm_int1.toml
-       (scripts/couplings.tcl), in the clean-clone CI run of d51fdaa. The offset bench reads
+       (scripts/couplings.tcl), in the clean-clone CI run of 9cf2883. The offset bench reads
        +0.0018 mV at tt on the new extraction (design notes, "Offset bench").
    * - 20
      - The model referred all noise to the input with one factor, (1 - beta) Cint/Cs, which read
@@ -227,7 +230,7 @@ in the README's results table or in the design notes.
      - Missing information
      - Each was rewritten. The datasheet's pin table gives each pin's load and source from the
        power bench's pin currents, and the loop-gain plot script names beta A and marks each
-       corner's phase margin. The plots were made again on commit e90aeac.
+       corner's phase margin. The plots were last made on commit 9cf2883.
      - The power bench (pin currents at tt), ``make plots``.
    * - 26
      - CI on a clean clone took 25 minutes and 161 CPU-minutes with int1 alone extracted, and

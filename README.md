@@ -44,37 +44,38 @@ and the other five cells are schematics with junction areas and the estimated wi
 cell. signoff labels such a row "met on the schematic", because not every cell of its bench is
 drawn. Model rows run the real-number model with block parameters simulated in the same run, and
 the self-test rows run the whole modulator with the controller's RTL in ngspice through d_cosim.
-The figures were made by the sign-off runs inside `make test` in a clean clone of commit e90aeac,
-from the spec check of signoff/caudsm.toml, which ended `SIGNOFF OPEN` with sndr and
-int1_startup_mismatch alone failing, both on the pending list. A range gives the spread over the
-mismatch samples, and the rows from selftest_density on are the project's own. The density counts
-are known to about one decision (design notes, "Step control of the long transients").
+The figures were made by the sign-off runs inside `make test` in a clean clone of commit 9cf2883,
+from the spec check of signoff/caudsm.toml, which ended `SIGNOFF OPEN` with sndr alone failing,
+on the pending list. A range gives the spread over the mismatch samples, and the rows from
+selftest_density on are the project's own. The density counts are known to about one decision
+(design notes, "Step control of the long transients"), and at tt the count is 99 of 128, the
+highest that the 0.78 limit allows.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| power | at most 9 mW | 0.445 |  |  |  | extracted int1, other cells schematic |
-| int1_settle | at most 0.2 % | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
-| int1_settle_stretch | at most 0.05 %, stretch | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
-| ota1_ph1_gain | at least 60 dB | 63.88 | 61.62 | 61.73 | 64.86 | extracted int1 |
-| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.3 | 73.3 | extracted int1 |
-| ota1_ph1_cm_pm | at least 60 deg | 93.0 | 88.8 | 83.3 | 95.8 | extracted int1 |
-| ota1_ph2_gain | at least 60 dB | 64.08 | 61.5 | 62.04 | 65.12 | extracted int1 |
-| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.6 | 75.6 | extracted int1 |
-| ota1_ph2_cm_pm | at least 60 deg | 92.0 | 87.8 | 82.4 | 94.6 | extracted int1 |
-| ota2_ph1_gain | at least 60 dB | 64.05 | 62.2 | 62.53 | 64.29 | schematic int2, extracted int1 beside it |
-| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.9 | 72.6 | schematic int2, extracted int1 beside it |
-| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 82.9 | schematic int2, extracted int1 beside it |
-| ota2_ph2_gain | at least 60 dB | 63.99 | 61.83 | 62.48 | 64.2 | schematic int2, extracted int1 beside it |
-| ota2_ph2_pm | at least 60 deg | 85.6 | 89.6 | 90.5 | 83.3 | schematic int2, extracted int1 beside it |
-| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.1 | 84.2 | schematic int2, extracted int1 beside it |
-| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 | extracted int1 |
-| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
-| density_tt | 0.72 to 0.78 | 0.766 |  |  |  | extracted int1, other cells schematic |
-| density | 0.72 to 0.78 | 0.766 | 0.75 | 0.75 | 0.758 | extracted int1, other cells schematic |
-| sndr | at least 56 dB | 54.89 | 54.88 | 54.73 | 54.82 | model |
-| sndr_stretch | at least 60 dB, stretch | 54.89 | 54.88 | 54.73 | 54.82 | model |
-| selftest_count | 502 to 522, 8 samples | 508 to 512 | 508 to 512 | 508 to 512 | 506 to 512 | model, offsets from extracted int1 |
-| model_agreement | at most 0.025 | 0 | 0.00781 | 0.00781 | 0 | model against extracted int1 and schematic cells |
+| power | at most 9 mW | 0.473 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.0149 | 0.125 | 0.0993 | 0.0118 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.0149 | 0.125 | 0.0993 | 0.0118 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.95 | 61.72 | 61.93 | 64.88 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 78.1 | 80.8 | 79.6 | 76.2 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 84.7 | 84.7 | 83.0 | 85.2 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 63.98 | 61.46 | 61.99 | 64.93 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 80.5 | 83.5 | 83.1 | 78.4 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 83.6 | 83.4 | 82.8 | 84.1 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 63.99 | 62.21 | 62.57 | 64.15 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 79.7 | 81.5 | 80.2 | 78.4 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 77.4 | 76.7 | 75.3 | 78.0 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 63.99 | 61.89 | 62.58 | 64.15 | schematic int2, extracted int1 beside it |
+| ota2_ph2_pm | at least 60 deg | 86.7 | 89.4 | 89.9 | 85.1 | schematic int2, extracted int1 beside it |
+| ota2_ph2_cm_pm | at least 60 deg | 80.9 | 81.9 | 81.1 | 80.4 | schematic int2, extracted int1 beside it |
+| int1_startup | at most 20 mV | 2.1 | 2.87 | 2.37 | 5.57 | extracted int1 |
+| int2_startup | at most 20 mV | 0.713 | 1.45 | 1.89 | 1.61 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.773 |  |  |  | extracted int1, other cells schematic |
+| density | 0.72 to 0.78 | 0.773 | 0.758 | 0.758 | 0.758 | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 55.13 | 54.95 | 54.68 | 54.6 | model |
+| sndr_stretch | at least 60 dB, stretch | 55.13 | 54.95 | 54.68 | 54.6 | model |
+| selftest_count | 502 to 522, 8 samples | 510 to 515 | 510 to 514 | 510 to 515 | 510 to 515 | model, offsets from extracted int1 |
+| model_agreement | at most 0.025 | 0.0156 | 0.00781 | 0.0156 | 0.00781 | model against extracted int1 and schematic cells |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
@@ -85,24 +86,24 @@ are known to about one decision (design notes, "Step control of the long transie
 | flow_hold_slow | at least 0 ns | 0.929 |  |  |  | routed controller (OpenROAD) |
 | flow_setup_fast | at least 0 ns | 17.7 |  |  |  | routed controller (OpenROAD) |
 | flow_hold_fast | at least 0 ns | 0.284 |  |  |  | routed controller (OpenROAD) |
-| selftest_density | 0.47 to 0.53 | 0.508 | 0.508 | 0.5 | 0.5 | extracted int1, other cells schematic, controller RTL in d_cosim |
+| selftest_density | 0.47 to 0.53 | 0.508 | 0.508 | 0.5 | 0.508 | extracted int1, other cells schematic, controller RTL in d_cosim |
 | selftest_frame | at most 0 | 0 | 0 | 0 | 0 | extracted int1, other cells schematic, controller RTL in d_cosim |
-| int1_startup_mismatch | at most 20 mV, 8 samples | 11.3 to 24.9 |  |  | 13.7 to 29.9 | extracted int1 |
-| int2_startup_mismatch | at most 20 mV, 8 samples | 2.26 to 11.0 |  |  | 5.96 to 17.5 | schematic int2, extracted int1 beside it |
+| int1_startup_mismatch | at most 20 mV, 8 samples | 0.987 to 5.38 |  |  | 2.64 to 9.00 | extracted int1 |
+| int2_startup_mismatch | at most 20 mV, 8 samples | 0.751 to 4.50 |  |  | 0.781 to 5.17 | schematic int2, extracted int1 beside it |
 | ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
-| sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.0261 | 0.012 | extracted int1 |
-| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 | extracted int1 |
-| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0449 | 0.101 | schematic int2 |
-| sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0324 | 0.0549 | schematic int2 |
-| startup_late_clock | at most 20 mV | 15.0 | 12.7 | 11.8 | 19.1 | extracted int1 |
-| startup_late_clock_int2 | at most 20 mV | 3.27 | 4.09 | 6.03 | 13.9 | schematic int2, extracted int1 beside it |
-| selftest_count_nominal | 502 to 522 | 511 | 512 | 512 | 510 | model, offsets from extracted int1 |
-| offset_total | -12 to 12 mV, 8 samples | -8.11 to -0.402 | -7.62 to -0.0587 | -7.76 to -0.000535 | -8.87 to -0.918 | extracted int1, schematic comparator |
+| sampling_input | at most 0.1 mV | 0.008 | 0.0078 | 0.0151 | 0.006 | extracted int1 |
+| sampling_selftest | at most 0.1 mV | 0.0056 | 0.0052 | 0.0277 | 0.0032 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0458 | 0.0192 | 0.0266 | 0.0844 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0492 | 0.0137 | 0.0275 | 0.0547 | schematic int2 |
+| startup_late_clock | at most 20 mV | 4.51 | 3.39 | 2.62 | 11.3 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 0.703 | 1.45 | 1.99 | 1.58 | schematic int2, extracted int1 beside it |
+| selftest_count_nominal | 502 to 522 | 512 | 513 | 513 | 512 | model, offsets from extracted int1 |
+| offset_total | -12 to 12 mV, 8 samples | -1.91 to 3.87 | -1.88 to 3.69 | -2.00 to 3.97 | -2.09 to 4.03 | extracted int1, schematic comparator |
 
 The SNDR row is out of reach for this loop at OSR 32: the ideal loop's median is 55.10 dB over 73
-tones and 55.16 dB over 16 noise seeds on the bench's tone and FFT, and the model's median is 54.73
-to 54.89 dB over the corners. It stays in `signoff/pending` with its reason, and CI prints that
+tones and 55.16 dB over 16 noise seeds on the bench's tone and FFT, and the model's median is 54.60
+to 55.13 dB over the corners. It stays in `signoff/pending` with its reason, and CI prints that
 list. The three recorded attempts are in doc/attempts/, one file each, and signoff reports the row
 as unmet and recorded as out of reach.
 
@@ -114,7 +115,9 @@ the middle and the OTA at the bottom, joined by two short channels. `signoff run
 signoff/caudsm_int1.toml` checks it with the kit's DRC decks, matches it against the schematic
 with netgen, reads the symmetry of its extraction (every clock's coupling to the two halves of
 the top plates and virtual grounds, and each pair's capacitance to vssa), and settles it on its
-extraction. That run ends `SIGNOFF OPEN`: its settle row stays on the pending list, because
+extraction. In the CI run of 9cf2883 every clock's two couplings were equal to the printed
+0.0001 fF (limit 0.01 fF), and the pairs' capacitances to vssa were at most 0.45 fF apart (limit
+1 fF). That run ends `SIGNOFF OPEN`: its settle row stays on the pending list, because
 signoff judges a row of kind analog as met only when every cell of its bench is drawn, and the
 clock generator, bias, DAC and int2 are schematics. The same locked row is met in
 `signoff/caudsm.toml`, with int1 extracted.
@@ -143,13 +146,14 @@ ends with a line `N passed, N failed`. Every configuration starts at once: signo
 which has the most planted faults, with -j of the cores, and signoff/caudsm_int1.toml with a
 quarter of them.
 
-In a clean clone of commit e90aeac, run alone on the 8-core machine with an empty HOME, `.ci/run`
-ended `57 passed, 0 failed` after 21.9 minutes and took 154.1 CPU-minutes (user plus system of
+In a clean clone of commit 9cf2883, run alone on the 8-core machine with an empty HOME, `.ci/run`
+ended `64 passed, 0 failed` after 26.4 minutes and took 186.0 CPU-minutes (user plus system of
 `time bash .ci/run`), against the 30 minutes and 180 CPU-minutes that the whole of CI should take.
-The same machine is not steady: the run of commit a062424 just before it, whose decks differ only
-in the settle bench's step, took 29.4 minutes and 205.7 CPU-minutes, and each deck that both runs
-share took 0 to 65 % more CPU time in it. The design notes ("CI time") give the CPU time of every
-bench in both runs.
+The CPU budget was missed by 3 %. The same machine is not steady: the run of commit e90aeac took
+21.9 minutes and 154.1 CPU-minutes, and the one of a062424, with the same decks but for the
+settle bench's step, 29.4 minutes and 205.7 CPU-minutes. Between e90aeac and 9cf2883 the
+controller's flow, which no change touched, went from 136 to 192 CPU seconds. The design notes
+("CI time") give the CPU time of every bench in these runs.
 
 Run alone on the otherwise idle 8-core machine, the density run at tt took 121 CPU-seconds in
 ngspice for its 163 cycles, 0.74 s a cycle (the run folder of `signoff sim signoff/caudsm.toml

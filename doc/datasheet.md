@@ -100,43 +100,43 @@ sample, and the 11 samples after it are the count, MSB first.
 
 The self-test path was run on transistors with the controller in the loop: with +0.30 V
 differential on the input pins, which alone gives a ones density of 0.67, the controller's count
-over the density row's window (128 decisions after 32 settling cycles) reads 65, 65, 64 and 64 of
+over the density row's window (128 decisions after 32 settling cycles) reads 65, 65, 64 and 65 of
 128 (densities of 0.508 to 0.500) at tt, ss_hot, ss_cold and ff_cold, with no frame error. These
-figures come from the selftest_tr runs of the clean-clone CI run of commit e90aeac, with the first
+figures come from the selftest_tr runs of the clean-clone CI run of commit 9cf2883, with the first
 integrator extracted and the other cells as schematics.
 
 ## Performance
 
 Every row of the specification and the project's own rows, from the sign-off of the clean-clone
-CI run of commit e90aeac (`.ci/run`, 57 passed, 0 failed). The first integrator's settling row is
+CI run of commit 9cf2883 (`.ci/run`, 64 passed, 0 failed). The first integrator's settling row is
 also judged in its own analog configuration (signoff/caudsm_int1.toml), on the same extraction,
 with the same figures.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| power | at most 9 mW | 0.445 |  |  |  | extracted int1, other cells schematic |
-| int1_settle | at most 0.2 % | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
-| int1_settle_stretch | at most 0.05 %, stretch | 0.00326 | 0.0121 | 0.0767 | 0.00151 | extracted int1 |
-| ota1_ph1_gain | at least 60 dB | 63.88 | 61.62 | 61.73 | 64.86 | extracted int1 |
-| ota1_ph1_pm | at least 60 deg | 75.4 | 78.8 | 77.3 | 73.3 | extracted int1 |
-| ota1_ph1_cm_pm | at least 60 deg | 93.0 | 88.8 | 83.3 | 95.8 | extracted int1 |
-| ota1_ph2_gain | at least 60 dB | 64.08 | 61.5 | 62.04 | 65.12 | extracted int1 |
-| ota1_ph2_pm | at least 60 deg | 78.1 | 82.1 | 81.6 | 75.6 | extracted int1 |
-| ota1_ph2_cm_pm | at least 60 deg | 92.0 | 87.8 | 82.4 | 94.6 | extracted int1 |
-| ota2_ph1_gain | at least 60 dB | 64.05 | 62.2 | 62.53 | 64.29 | schematic int2, extracted int1 beside it |
-| ota2_ph1_pm | at least 60 deg | 74.3 | 77.0 | 74.9 | 72.6 | schematic int2, extracted int1 beside it |
-| ota2_ph1_cm_pm | at least 60 deg | 80.4 | 75.4 | 68.0 | 82.9 | schematic int2, extracted int1 beside it |
-| ota2_ph2_gain | at least 60 dB | 63.99 | 61.83 | 62.48 | 64.2 | schematic int2, extracted int1 beside it |
-| ota2_ph2_pm | at least 60 deg | 85.6 | 89.6 | 90.5 | 83.3 | schematic int2, extracted int1 beside it |
-| ota2_ph2_cm_pm | at least 60 deg | 82.9 | 80.3 | 74.1 | 84.2 | schematic int2, extracted int1 beside it |
-| int1_startup | at most 20 mV | 14.6 | 12.7 | 11.8 | 18.6 | extracted int1 |
-| int2_startup | at most 20 mV | 3.24 | 4.03 | 4.35 | 9.73 | schematic int2, extracted int1 beside it |
-| density_tt | 0.72 to 0.78 | 0.766 |  |  |  | extracted int1, other cells schematic |
-| density | 0.72 to 0.78 | 0.766 | 0.75 | 0.75 | 0.758 | extracted int1, other cells schematic |
-| sndr | at least 56 dB | 54.89 | 54.88 | 54.73 | 54.82 | model |
-| sndr_stretch | at least 60 dB, stretch | 54.89 | 54.88 | 54.73 | 54.82 | model |
-| selftest_count | 502 to 522, 8 samples | 508 to 512 | 508 to 512 | 508 to 512 | 506 to 512 | model, offsets from extracted int1 |
-| model_agreement | at most 0.025 | 0 | 0.00781 | 0.00781 | 0 | model against extracted int1 and schematic cells |
+| power | at most 9 mW | 0.473 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.0149 | 0.125 | 0.0993 | 0.0118 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.0149 | 0.125 | 0.0993 | 0.0118 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.95 | 61.72 | 61.93 | 64.88 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 78.1 | 80.8 | 79.6 | 76.2 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 84.7 | 84.7 | 83.0 | 85.2 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 63.98 | 61.46 | 61.99 | 64.93 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 80.5 | 83.5 | 83.1 | 78.4 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 83.6 | 83.4 | 82.8 | 84.1 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 63.99 | 62.21 | 62.57 | 64.15 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 79.7 | 81.5 | 80.2 | 78.4 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 77.4 | 76.7 | 75.3 | 78.0 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 63.99 | 61.89 | 62.58 | 64.15 | schematic int2, extracted int1 beside it |
+| ota2_ph2_pm | at least 60 deg | 86.7 | 89.4 | 89.9 | 85.1 | schematic int2, extracted int1 beside it |
+| ota2_ph2_cm_pm | at least 60 deg | 80.9 | 81.9 | 81.1 | 80.4 | schematic int2, extracted int1 beside it |
+| int1_startup | at most 20 mV | 2.1 | 2.87 | 2.37 | 5.57 | extracted int1 |
+| int2_startup | at most 20 mV | 0.713 | 1.45 | 1.89 | 1.61 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.773 |  |  |  | extracted int1, other cells schematic |
+| density | 0.72 to 0.78 | 0.773 | 0.758 | 0.758 | 0.758 | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 55.13 | 54.95 | 54.68 | 54.6 | model |
+| sndr_stretch | at least 60 dB, stretch | 55.13 | 54.95 | 54.68 | 54.6 | model |
+| selftest_count | 502 to 522, 8 samples | 510 to 515 | 510 to 514 | 510 to 515 | 510 to 515 | model, offsets from extracted int1 |
+| model_agreement | at most 0.025 | 0.0156 | 0.00781 | 0.0156 | 0.00781 | model against extracted int1 and schematic cells |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
@@ -147,20 +147,20 @@ with the same figures.
 | flow_hold_slow | at least 0 ns | 0.929 |  |  |  | routed controller (OpenROAD) |
 | flow_setup_fast | at least 0 ns | 17.7 |  |  |  | routed controller (OpenROAD) |
 | flow_hold_fast | at least 0 ns | 0.284 |  |  |  | routed controller (OpenROAD) |
-| selftest_density | 0.47 to 0.53 | 0.508 | 0.508 | 0.5 | 0.5 | extracted int1, other cells schematic, controller RTL in d_cosim |
+| selftest_density | 0.47 to 0.53 | 0.508 | 0.508 | 0.5 | 0.508 | extracted int1, other cells schematic, controller RTL in d_cosim |
 | selftest_frame | at most 0 | 0 | 0 | 0 | 0 | extracted int1, other cells schematic, controller RTL in d_cosim |
-| int1_startup_mismatch | at most 20 mV, 8 samples | 11.3 to 24.9 |  |  | 13.7 to 29.9 | extracted int1 |
-| int2_startup_mismatch | at most 20 mV, 8 samples | 2.26 to 11.0 |  |  | 5.96 to 17.5 | schematic int2, extracted int1 beside it |
+| int1_startup_mismatch | at most 20 mV, 8 samples | 0.987 to 5.38 |  |  | 2.64 to 9.00 | extracted int1 |
+| int2_startup_mismatch | at most 20 mV, 8 samples | 0.751 to 4.50 |  |  | 0.781 to 5.17 | schematic int2, extracted int1 beside it |
 | ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
-| sampling_input | at most 0.1 mV | 0.0054 | 0.0057 | 0.0261 | 0.012 | extracted int1 |
-| sampling_selftest | at most 0.1 mV | 0.0025 | 0.0022 | 0.052 | 0.0076 | extracted int1 |
-| sampling_int2_y1 | at most 0.5 mV | 0.0284 | 0.0141 | 0.0449 | 0.101 | schematic int2 |
-| sampling_c2b | at most 0.5 mV | 0.0321 | 0.0148 | 0.0324 | 0.0549 | schematic int2 |
-| startup_late_clock | at most 20 mV | 15.0 | 12.7 | 11.8 | 19.1 | extracted int1 |
-| startup_late_clock_int2 | at most 20 mV | 3.27 | 4.09 | 6.03 | 13.9 | schematic int2, extracted int1 beside it |
-| selftest_count_nominal | 502 to 522 | 511 | 512 | 512 | 510 | model, offsets from extracted int1 |
-| offset_total | -12 to 12 mV, 8 samples | -8.11 to -0.402 | -7.62 to -0.0587 | -7.76 to -0.000535 | -8.87 to -0.918 | extracted int1, schematic comparator |
+| sampling_input | at most 0.1 mV | 0.008 | 0.0078 | 0.0151 | 0.006 | extracted int1 |
+| sampling_selftest | at most 0.1 mV | 0.0056 | 0.0052 | 0.0277 | 0.0032 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0458 | 0.0192 | 0.0266 | 0.0844 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0492 | 0.0137 | 0.0275 | 0.0547 | schematic int2 |
+| startup_late_clock | at most 20 mV | 4.51 | 3.39 | 2.62 | 11.3 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 0.703 | 1.45 | 1.99 | 1.58 | schematic int2, extracted int1 beside it |
+| selftest_count_nominal | 502 to 522 | 512 | 513 | 513 | 512 | model, offsets from extracted int1 |
+| offset_total | -12 to 12 mV, 8 samples | -1.91 to 3.87 | -1.88 to 3.69 | -2.00 to 3.97 | -2.09 to 4.03 | extracted int1, schematic comparator |
 
 The table is generated by scripts/datasheet_table.tcl (results) from that run's
 build/signoff/caudsm/spec/values.csv.
@@ -183,35 +183,35 @@ part, the output limits, the tail currents, the input RC, the phase times, the D
 the delay of dout and the offsets. The noise figure is an estimate from `.noise`, because
 ngspice's devices are silent in a transient, and it leaves out flicker noise. The SNDR and the
 ideal loop's figure are medians over 16 noise seeds. The parameters below come from
-the model_sndr runs of the clean-clone CI run of commit e90aeac at the four corners (no
+the model_sndr runs of the clean-clone CI run of commit 9cf2883 at the four corners (no
 mismatch), generated by scripts/datasheet_table.tcl (model) from their logs:
 
 | parameter | unit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| OTA1 DC gain | V/V | 1582 | 1176 | 1247 | 1772 |
-| OTA1 feedback factor, integrating |  | 0.587 | 0.608 | 0.619 | 0.570 |
-| parasitic at int1's virtual ground over Cint1 |  | 0.380 | 0.332 | 0.300 | 0.419 |
-| OTA1 time constant, integrating | ns | 1.60 | 2.15 | 1.60 | 1.26 |
-| OTA1 time constant, sampling, int2 loading it | ns | 1.51 | 2.05 | 1.53 | 1.18 |
-| OTA1 differential slew rate | V/ns | 0.112 | 0.102 | 0.0994 | 0.122 |
-| int1 output limit, differential | V | 1.19 | 1.10 | 1.21 | 1.24 |
-| OTA2 DC gain | V/V | 1585 | 1248 | 1355 | 1610 |
-| OTA2 feedback factor, integrating |  | 0.481 | 0.488 | 0.495 | 0.477 |
-| parasitic at int2's virtual ground over Cint2 |  | 0.270 | 0.243 | 0.217 | 0.286 |
-| OTA2 time constant, integrating | ns | 2.63 | 3.70 | 2.76 | 2.00 |
-| OTA2 differential slew rate | V/ns | 0.0830 | 0.0720 | 0.0704 | 0.0934 |
+| OTA1 DC gain | V/V | 1582 | 1176 | 1248 | 1772 |
+| OTA1 feedback factor, integrating |  | 0.616 | 0.634 | 0.647 | 0.603 |
+| parasitic at int1's virtual ground over Cint1 |  | 0.335 | 0.298 | 0.263 | 0.365 |
+| OTA1 time constant, integrating | ns | 2.08 | 2.92 | 2.19 | 1.59 |
+| OTA1 time constant, sampling, int2 loading it | ns | 1.92 | 2.66 | 2.02 | 1.46 |
+| OTA1 differential slew rate | V/ns | 0.0820 | 0.0719 | 0.0694 | 0.0911 |
+| int1 output limit, differential | V | 1.19 | 1.10 | 1.21 | 1.23 |
+| OTA2 DC gain | V/V | 1585 | 1248 | 1355 | 1609 |
+| OTA2 feedback factor, integrating |  | 0.477 | 0.482 | 0.491 | 0.475 |
+| parasitic at int2's virtual ground over Cint2 |  | 0.278 | 0.254 | 0.225 | 0.291 |
+| OTA2 time constant, integrating | ns | 3.77 | 5.37 | 4.06 | 2.84 |
+| OTA2 differential slew rate | V/ns | 0.0583 | 0.0503 | 0.0481 | 0.0663 |
 | int2 output limit, differential | V | 1.19 | 1.11 | 1.22 | 1.23 |
-| input source, switch and Cs1 | ns | 0.278 | 0.350 | 0.432 | 0.224 |
+| input source, switch and Cs1 | ns | 0.267 | 0.343 | 0.421 | 0.213 |
 | integrating phase, p2 and p2e on | ns | 29.4 | 28.7 | 28.7 | 30.0 |
 | sampling phase, p1 and p1e on | ns | 29.7 | 29.0 | 28.9 | 30.2 |
 | DAC step on Cs1, differential | V | 0.900 | 0.900 | 0.900 | 0.900 |
 | clock rise to dout | ns | 2.77 | 3.85 | 4.16 | 2.08 |
-| int1 noise a sample, input-referred, rms (estimate from .noise and kT/C) | uV | 485 | 611 | 474 | 394 |
-| int2 noise a sample, referred to its y1 input, rms (estimate) | uV | 615 | 737 | 567 | 527 |
-| int1 offset, input-referred, no mismatch | mV | -1.31 | -1.05 | -0.994 | -1.82 |
+| int1 noise a sample, input-referred, rms (estimate from .noise and kT/C) | uV | 404 | 484 | 373 | 344 |
+| int2 noise a sample, referred to its y1 input, rms (estimate) | uV | 517 | 603 | 461 | 454 |
+| int1 offset, input-referred, no mismatch | mV | 0.00179 | -0.0397 | -0.0609 | 0.00731 |
 | comparator threshold, no mismatch | mV | 0 | 0 | 0 | 0 |
 | ideal loop with a 0.1 uV dither, median of 16 seeds | dB | 55.16 | 55.16 | 55.16 | 55.16 |
-| model SNDR, median of 16 seeds | dB | 54.89 | 54.88 | 54.73 | 54.82 |
+| model SNDR, median of 16 seeds | dB | 55.13 | 54.95 | 54.68 | 54.60 |
 
 A comparator threshold of 0 means that it lies within the offset bench's 2.7 mV ramp step about
 zero.
@@ -263,7 +263,7 @@ extracted netlist or waveform is kept in the repository.
 
 ## Plots
 
-The plots were made by `make plots` on commit e90aeac, from runs at the four corners outside CI
+The plots were made by `make plots` on commit 9cf2883, from runs at the four corners outside CI
 (benches/plots.toml), with the same netlists, block parameters and seeds as the CI benches.
 
 ![Model output spectrum](model_spectrum.png)
@@ -288,27 +288,27 @@ The drawn first integrator, 147.5 x 156.9 um, with its halves mirrored about the
 
 The SNDR row (56 dB) is not met, and it can't be met by this loop at OSR 32. The ideal loop's
 median is 55.10 dB over 73 tones at -6 dBFS and 55.16 dB over 16 noise seeds on the bench's tone
-and FFT, and the model's median is 54.73 to 54.89 dB over the corners in the run above. The three
+and FFT, and the model's median is 54.60 to 55.13 dB over the corners in the run above. The three
 attempts, each in a record of its own under doc/attempts/, show that halving the thermal noise
 power or removing it leaves the model below the ideal loop, and signoff reports the row as unmet
 and recorded as out of reach. The 60 dB stretch row is further out. The 0.05 % settling stretch
-row is missed at ss_cold (0.0767 %).
+row is missed at ss_hot (0.125 %) and ss_cold (0.0993 %), since the CMFB's sense capacitors load
+OTA1's outputs.
 
 The settle row of the analog configuration stays on the pending list: signoff judges a row of
 kind analog as met only when every cell of its bench is drawn, and the clock generator, bias, DAC
 and int2 are schematics. The same row is met in the models configuration with int1 extracted.
 
-The start-up common mode has the thinnest margin: int1's error under mismatch reaches 24.9 mV
-at tt and 29.9 mV at ff_cold against 20 mV, and without mismatch the late-clock start-up reads
-19.1 mV at ff_cold. Most of it comes from the charge that the CMFB capacitor pairs share with the
-sink gates, which needs a change of the CMFB's structure
-(design notes, "Output common mode under mismatch"). OTA1's gain is thinnest at ss_hot and, at the
-crossed corners, at fs, 1.62 V, -40 C (60.1 dB in an earlier run). The swing rows are read with the
-output common mode held on vcmi, not where the CMFB leaves it (1 to 9 mV away). The drawn core has
-a systematic offset of about -1.3 mV at tt, because the tracks of its two halves are not the same
-length.
+The start-up common mode is thinnest when the clock starts late: the late-clock start-up reads
+11.3 mV at ff_cold against 20 mV, most of it in the first phase after the common-mode reset, and
+8 mismatch samples of that bench outside CI read 6.5 to 16.8 mV (design notes, "Output common mode
+under mismatch"). OTA1's gain is thinnest at ss_hot and, at the crossed corners, at fs, 1.62 V,
+-40 C (60.1 dB in an earlier run). The swing rows are read with the output common mode held on
+vcmi, not where the CMFB leaves it (1 to 9 mV away). The drawn core's systematic offset is
+0.002 mV at tt (offset bench, no mismatch).
 
 The whole-modulator density counts are reproducible only to about one decision: a 1 % change of
-the simulator's print step moves the count at tt by one. Noise figures are estimates from
+the simulator's print step moves the count at tt by one. At tt the count is 99 of 128, the
+highest that the density row allows. Noise figures are estimates from
 `.noise`, since ngspice's devices are silent in a transient, and the SNDR is the median over 16
 noise seeds because a single seed moves it by about 0.5 dB.

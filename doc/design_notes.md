@@ -645,6 +645,37 @@ machine with an empty HOME. Only the settle runs changed between the two, yet ev
 ran took 0 to 65 % more CPU time in the first run, so the machine's own speed moves a whole run by
 that much. Both runs' figures are the same but for the settle rows.
 
+The clean-clone run of 9cf2883, with both integrators' sense capacitors, the larger vbcm
+replica, int1 drawn again and the self-test deck's damped integration, ended `64 passed, 0
+failed` after 26.4 minutes and took 186.0 CPU-minutes, 3 % over the budget of 180. The run of
+d51fdaa before it (four units a side as well, undamped self-test deck) took 28.3 minutes and
+171.5 CPU-minutes with other simulations of this change on the machine beside it. Against e90aeac
+(same watch and table):
+
+| configuration | phase | bench | runs | CPU s a run, e90aeac | CPU min, e90aeac | CPU s a run, 9cf2883 | CPU min, 9cf2883 |
+|---|---|---|---|---|---|---|---|
+| caudsm | spec | startup | 20 | 62 to 102 | 25.1 | 71 to 128 | 31.7 |
+| caudsm | spec | model_count | 36 | 25 to 90 | 25.2 | 24 to 87 | 25.7 |
+| caudsm | spec | model_agree | 4 | 146 to 497 | 16.5 | 175 to 633 | 20.5 |
+| caudsm | spec | selftest_tr | 4 | 144 to 488 | 15.8 | 190 to 635 | 20.4 |
+| caudsm | spec | sampling | 4 | 149 to 179 | 10.7 | 221 to 255 | 15.6 |
+| caudsm | spec | dc_density | 4 | 124 to 510 | 15.3 | 139 to 476 | 15.3 |
+| caudsm | spec | model_sndr | 4 | 102 to 135 | 7.8 | 116 to 156 | 8.6 |
+| caudsm | spec | settle | 4 | 72 to 94 | 5.3 | 89 to 120 | 6.6 |
+| caudsm_int1 | spec | settle | 4 | 69 to 93 | 5.2 | 88 to 107 | 6.3 |
+| caudsm | spec | startup_late_clock | 4 | 48 to 65 | 3.6 | 71 to 96 | 5.4 |
+| caudsm | spec | ctrl_flow | 1 | 136 | 2.3 | 192 | 3.2 |
+| caudsm | spec | swing | 4 | 18 to 28 | 1.5 | 34 to 63 | 2.8 |
+| all runs | | | | | 149.0 | | 180.5 |
+
+The controller's flow, which no change touched, took 41 % more CPU time, dc_density the same, and
+the other decks 10 to 87 % more. The whole-modulator netlists gained two capacitor instances in
+int2 and twelve MIM units in int1's array (eight sense units and four dummies), int1's extraction
+has 43 fewer wiring capacitors, and the replica's devices grew without becoming more devices. In one pair of self-test runs side by
+side at tt the damped rule took 204 CPU seconds against 214 undamped. How much of the rise is
+the machine's speed and how much the new netlists was not split further, and the budget is not
+met by this run.
+
 The whole-modulator runs at ff_cold take three to four times as long as at tt (dc_density 510
 against 144 CPU seconds). The density deck's first 2.5 us at ff_cold took 55,295 Newton iterations
 for 3306 time points, 17 a point, against 6.5 a point at tt and ss_cold, and every step control
@@ -1080,12 +1111,11 @@ onto cmfb through the wiring of the CMFB reset switch, and its rise at the relea
 4 mV with two units. Holding each OTA in a follower during the reset, so that the CM loop has
 settled before the release, would remove the first part. It was not tried.
 
-The CM loop is now about four times faster. OTA1's CM unity gain reads 97 MHz at ff_cold and
-88 MHz at tt in phase 1, and OTA2's 95 and 88 MHz. OTA1's CM phase margins fell from 82 to 96
-degrees to 78 to 80 degrees, and OTA2's moved from 68 to 84 degrees to 75 to 82 degrees (ota
-benches on the schematic with the sense capacitors, against the CI run of e90aeac). The
-differential gain and phase margin barely moved, and the settle bench read 0.014 % at tt on the
-extraction. The final CI run's figures are in the
+The CM loop is now faster. In the clean-clone CI runs of e90aeac and 9cf2883 (int1 extracted),
+OTA1's CM unity gain in phase 1 went from 25.7 to 69.0 MHz at ff_cold and from 24.5 to 62.2 MHz at
+tt, and OTA2's from 62.1 to 94.9 MHz and from 60.4 to 88.0 MHz. OTA1's CM phase margins moved
+from 82 to 96 degrees to 83 to 85 degrees, and OTA2's from 68 to 84 degrees to 75 to 82 degrees.
+The differential gain and phase margin barely moved (README, results table). The final CI run's figures are in the
 README.
 
 ## OTA benches at the circuit's own common mode
