@@ -684,9 +684,12 @@ chgtol 1e-13 alone and with trtol 14 at 1, 2 and 3 ns, reltol 2e-3, itl4 30, gmi
 abstol and vntol, xmu 0.4 and gear. The clock generator alone, with the density deck's step control and en toggled, takes 20
 iterations a point at ff_cold against 6.3 at ss_cold (54 against 9.4 s for 2.5 us), while the
 comparator alone takes 2.2 against 0.9 s. The clock generator is made of delay chains of
-minimum inverters whose internal nodes carry no wire capacitance in the schematic, which is a
-likely reason, but that was not tested. Its drawn and extracted netlist will carry that
-capacitance, so the ff_cold cost should be measured again when it is drawn.
+minimum inverters whose internal nodes carry no wire capacitance in the schematic, which looked
+a likely reason. A run of the clock generator alone (the timing bench's drive and loads, 2.5 us
+with the density deck's step control, commit a01cc16) took 9.1 Newton iterations a time point at
+ff_cold against 5.1 at ss_cold, and with 1 fF added from each of its 79 internal nodes to vssd
+9.6 and 5.1, so missing wire capacitance is not the reason. The cause is still open, and the
+ff_cold cost should be measured again when the clock generator is drawn.
 
 ## dout taken on the falling edge
 
