@@ -149,7 +149,9 @@ quarter of them.
 In a clean clone of commit 9cf2883, run alone on the 8-core machine with an empty HOME, `.ci/run`
 ended `64 passed, 0 failed` after 26.4 minutes and took 186.0 CPU-minutes (user plus system of
 `time bash .ci/run`), against the 30 minutes and 180 CPU-minutes that the whole of CI should take.
-The CPU budget was missed by 3 %. The same machine is not steady: the run of commit e90aeac took
+The CPU budget was missed by 3 %. A second clean-clone run, of commit fef13a8, whose changes
+after 9cf2883 are documents and plots only, ended the same way after 25.1 minutes and 180.8
+CPU-minutes, still 0.4 % over. The same machine is not steady: the run of commit e90aeac took
 21.9 minutes and 154.1 CPU-minutes, and the one of a062424, with the same decks but for the
 settle bench's step, 29.4 minutes and 205.7 CPU-minutes. Between e90aeac and 9cf2883 the
 controller's flow, which no change touched, went from 136 to 192 CPU seconds. The design notes

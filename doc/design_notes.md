@@ -673,8 +673,9 @@ the other decks 10 to 87 % more. The whole-modulator netlists gained two capacit
 int2 and twelve MIM units in int1's array (eight sense units and four dummies), int1's extraction
 has 43 fewer wiring capacitors, and the replica's devices grew without becoming more devices. In one pair of self-test runs side by
 side at tt the damped rule took 204 CPU seconds against 214 undamped. How much of the rise is
-the machine's speed and how much the new netlists was not split further, and the budget is not
-met by this run.
+the machine's speed and how much the new netlists was not split further. A second clean-clone
+run, of fef13a8 (documents and plots changed since 9cf2883), ended `64 passed, 0 failed` after
+25.1 minutes and 180.8 CPU-minutes. Neither run meets the budget of 180 CPU-minutes.
 
 The whole-modulator runs at ff_cold take three to four times as long as at tt (dc_density 510
 against 144 CPU seconds). The density deck's first 2.5 us at ff_cold took 55,295 Newton iterations
