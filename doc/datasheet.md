@@ -300,12 +300,14 @@ kind analog as met only when every cell of its bench is drawn, and the clock gen
 and int2 are schematics. The same row is met in the models configuration with int1 extracted.
 
 The start-up common mode is thinnest when the clock starts late: the late-clock start-up reads
-11.3 mV at ff_cold against 20 mV, most of it in the first phase after the common-mode reset, and
-8 mismatch samples of that bench outside CI read 6.5 to 16.8 mV (design notes, "Output common mode
+11.3 mV at ff_cold against 20 mV in the run above, most of it in the first phase after the
+common-mode reset, and 8 mismatch samples of that bench outside CI (commit d51fdaa, int1
+extracted) read 6.5 to 16.8 mV (design notes, "Output common mode
 under mismatch"). OTA1's gain is thinnest at ss_hot and, at the crossed corners, at fs, 1.62 V,
 -40 C (60.1 dB in an earlier run). The swing rows are read with the output common mode held on
 vcmi, not where the CMFB leaves it (1 to 9 mV away). The drawn core's systematic offset is
-0.002 mV at tt (offset bench, no mismatch).
+0.002 mV at tt (the offset deck without mismatch inside model_sndr, CI run of 9cf2883, int1
+extracted).
 
 The whole-modulator density counts are reproducible only to about one decision: a 1 % change of
 the simulator's print step moves the count at tt by one. At tt the count is 99 of 128, the

@@ -1092,8 +1092,10 @@ The sense capacitors load OTA1's outputs, and the settle bench shows it. With fo
 and 0.077 % before, and 0.017 % at ss_hot on the schematic. The capacitor optimiser, given 265 fF
 of CMFB load a side in place of its 53 fF, asks for 90 uA in OTA1's tail in place of 50 uA to
 hold its 1.5 ns target (scripts/capopt_run.tcl on a copy of data/capopt_inputs.txt). Its inputs
-were not changed. Two units a side were also drawn and extracted (sense_units 2 in
-layout/int1_caps.tcl, one `signoff sim` run a corner):
+were not changed. Two units a side were also drawn and extracted, in a copy of commit d51fdaa
+with sense_units 2 in layout/int1_caps.tcl and MF=2 in the schematic, and the four-unit column
+comes from the same commit (one `signoff sim` run a corner, int1 extracted, other cells
+schematic):
 
 | int1 drawn, extracted | four units | two units |
 |---|---|---|
