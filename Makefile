@@ -84,9 +84,9 @@ test: netlist layout extraction
 
 check: test
 
-# capacitor table from the inputs and the OTA characterisation
+# capacitor table from the inputs, the OTA characterisation and what the schematics build
 caps:
-	tclsh scripts/capopt_run.tcl data/capopt_inputs.txt data/ota_char.txt doc/capacitors.md
+	tclsh scripts/capopt_run.tcl data/capopt_inputs.txt data/ota_char.txt xschem/caudsm_int1.sch xschem/caudsm_int2.sch doc/capacitors.md
 
 # OTA characterisation at ss_hot and ff_cold, for the optimiser
 ota-char: netlist

@@ -2,12 +2,12 @@
 
 proc int1_ota {} {
     # Set device sizes (total width, length, fingers)
-    set pair_w 24;    set pair_l 0.3;  set pair_nf 2
-    set tail_w 40;    set tail_l 1;    set tail_nf 20
-    set source_w 100; set source_l 1;  set source_nf 20
-    set pcas_w 20;    set pcas_l 0.5;  set pcas_nf 10
-    set ncas_w 40;    set ncas_l 0.5;  set ncas_nf 20
-    set sink_w 40;    set sink_l 1;    set sink_nf 20
+    set pair_w 48;    set pair_l 0.3;  set pair_nf 2
+    set tail_w 80;    set tail_l 1;    set tail_nf 40
+    set source_w 200; set source_l 1;  set source_nf 40
+    set pcas_w 40;    set pcas_l 0.5;  set pcas_nf 20
+    set ncas_w 80;    set ncas_l 0.5;  set ncas_nf 40
+    set sink_w 80;    set sink_l 1;    set sink_nf 40
     set pair_dummies 1
 
     # Set floorplan constants (um)

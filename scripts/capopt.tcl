@@ -8,7 +8,7 @@ namespace eval capopt {
     # Keys that every input file must give, with their unit scale
     variable input_keys {
         unit_cap 1e-15 cap_high 1 cap_low 1 bottom_plate 1
-        cs1_min 1e-15 unit_min 1e-15 ccm 1e-15 ccmp 1e-15
+        cs1_min 1e-15 unit_min 1e-15 ccm 1e-15 ccmp 1e-15 sense1 1e-15 sense2 1e-15
         wire_vg1 1e-15 wire_tp1 1e-15 wire_o1 1e-15 wire_y1 1e-15
         wire_vg2 1e-15 wire_tp2 1e-15 wire_o2 1e-15 wire_y2 1e-15
         tau1_target 1e-9 tau2_target 1e-9 cl_scale 1e-15 pm_ratio 1 it1_max 1e-6 it2_max 1e-6 finger_current 1e-6
@@ -53,6 +53,62 @@ proc capopt::read_lines {path} {
         lappend lines $lineno $line
     }
     return $lines
+}
+
+# The parameters of one device of an xschem schematic, from its "{name=NAME ...}" attributes
+proc capopt::device_params {path name} {
+    if {![file readable $path]} { error "capopt: cannot read $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    if {![regexp "\\{name=$name (\[^\}\]*)\\}" $text -> body]} { error "capopt: $path has no device $name" }
+    set params [dict create]
+    foreach pair [regexp -all -inline {\m[A-Za-z]+=[^ ]+} $body] {
+        regexp {^([^=]+)=(.*)$} $pair -> key value
+        dict set params $key $value
+    }
+    return $params
+}
+
+# One numeric parameter of a device: a whole count where asked, otherwise a plain number
+proc capopt::device_value {path name key {whole 0}} {
+    set params [device_params $path $name]
+    if {![dict exists $params $key]} { error "capopt: $path: $name has no $key" }
+    set value [dict get $params $key]
+    if {$whole ? ![string is digit -strict $value] || $value == 0 : ![is_number $value]} {
+        error "capopt: $path: $name has $key=$value"
+    }
+    return $value
+}
+
+# What the schematics build: unit counts, tail fingers and load capacitors of both integrators.
+# A load capacitor is one MIM device whose value goes with its area, the unit's drawn 5 x 5 um
+# being 5.15 x 5.15 um in the model.
+proc capopt::read_built {in int1_path int2_path} {
+    set unit [dict get $in unit_cap]
+    set built [dict create \
+        n1 [device_value $int1_path CS1P MF 1] nint1 [device_value $int1_path CI1P MF 1] \
+        nt1 [device_value $int1_path M0 nf 1] \
+        n2 [device_value $int2_path C2BP MF 1] n2a [device_value $int2_path C2AP MF 1] \
+        nint2 [device_value $int2_path CI2P MF 1] nt2 [device_value $int2_path M0 nf 1]]
+    if {[dict get $built nint1] != 4*[dict get $built n1]} { error "capopt: $int1_path: Cint1 is not four times Cs1" }
+    if {[dict get $built nint2] != 4*[dict get $built n2] || [dict get $built n2a] != 2*[dict get $built n2]} {
+        error "capopt: $int2_path: Cint2, C2a and C2b are not 4, 2 and 1 parts"
+    }
+    foreach {key path name} [list cl1 $int1_path CL1P cl2 $int2_path CL2P] {
+        set value 0.0
+        if {![catch {device_params $path $name}]} {
+            set area [expr {([device_value $path $name W] + 0.15)*([device_value $path $name L] + 0.15)}]
+            set value [expr {$unit*[device_value $path $name MF 1]*$area/(5.15*5.15)}]
+        }
+        dict set built $key $value
+    }
+    set finger [dict get $in finger_current]
+    dict set built cint1 [expr {[dict get $built nint1]*$unit}]
+    dict set built cint2 [expr {[dict get $built nint2]*$unit}]
+    dict set built it1 [expr {[dict get $built nt1]*$finger}]
+    dict set built it2 [expr {[dict get $built nt2]*$finger}]
+    return $built
 }
 
 proc capopt::read_inputs {path} {
@@ -117,11 +173,13 @@ proc capopt::taus {in char corner it1 it2 cint1 cint2 cl1 cl2} {
     set ota1 [ota_at $char $corner 1 $it1]
     set ota2 [ota_at $char $corner 2 $it2]
     set ccm [dict get $in ccm]
+    set sense1 [expr {[dict get $in sense1] * $scale}]
+    set sense2 [expr {[dict get $in sense2] * $scale}]
 
     # OTA1, phase 1: holds y1 and charges C2a
     set cvg [expr {[dict get $ota1 ci] + [dict get $in wire_vg1]}]
     set beta11 [expr {$cint1 / ($cint1 + $cvg)}]
-    set out1 [expr {[dict get $ota1 co] + [dict get $in wire_o1] + $kb*$cint1 + [dict get $in wire_y1] + $ccm + $cl1}]
+    set out1 [expr {[dict get $ota1 co] + [dict get $in wire_o1] + $kb*$cint1 + [dict get $in wire_y1] + $ccm + $sense1 + $cl1}]
     set load11 [expr {$out1 + $c2a*(1.0 + $kb) + [series $cint1 $cvg]}]
 
     # OTA1, phase 2: integrates Cs1 into Cint1
@@ -132,7 +190,7 @@ proc capopt::taus {in char corner it1 it2 cint1 cint2 cl1 cl2} {
     # OTA2, phase 1: holds y2 for the comparator
     set cvg [expr {[dict get $ota2 ci] + [dict get $in wire_vg2]}]
     set beta21 [expr {$cint2 / ($cint2 + $cvg)}]
-    set out2 [expr {[dict get $ota2 co] + [dict get $in wire_o2] + $kb*$cint2 + [dict get $in wire_y2] + $ccm + [dict get $in ccmp] + $cl2}]
+    set out2 [expr {[dict get $ota2 co] + [dict get $in wire_o2] + $kb*$cint2 + [dict get $in wire_y2] + $ccm + $sense2 + [dict get $in ccmp] + $cl2}]
     set load21 [expr {$out2 + [series $cint2 $cvg]}]
 
     # OTA2, phase 2: integrates C2a and C2b into Cint2

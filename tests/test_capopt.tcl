@@ -34,6 +34,20 @@ test known-solution {least currents meeting 2 ns and 3 ns: 5 uA and 10.83 uA, fl
         [expr {[dict get $s cl1] < 2e-15}] [expr {[dict get $s cl2] < 2e-15}]
 } {1 1 1 1 1 1}
 
+# The CMFB sense capacitors load their own OTA's output on both phases
+test sense-load-1 {100 fF of sense on OTA1 adds 1.0 ns on phase 1 and 1.25 ns on phase 2} {
+    set t [capopt::taus [dict replace $in sense1 100e-15] $char ss_hot 10e-6 10e-6 400e-15 200e-15 0 0]
+    list [near [dict get $t tau11] 2.0e-9 1e-9] [near [dict get $t tau12] 2.25e-9 1e-9]
+} {1 1}
+
+test sense-load-2 {sense on OTA2 leaves OTA1 alone and adds to both of OTA2's loads} {
+    set a [capopt::taus $in $char ss_hot 10e-6 10e-6 400e-15 200e-15 0 0]
+    set b [capopt::taus [dict replace $in sense2 100e-15] $char ss_hot 10e-6 10e-6 400e-15 200e-15 0 0]
+    list [near [dict get $b tau12] [dict get $a tau12] 1e-12] \
+        [near [dict get $b load21] [expr {[dict get $a load21] + 100e-15}] 1e-9] \
+        [near [dict get $b load22] [expr {[dict get $a load22] + 100e-15}] 1e-9]
+} {1 1 1}
+
 # Phase assignment: C2a loads OTA1 on phase 1 only
 test phase-c2a {doubling Cint2 moves OTA1's phase-1 time constant and leaves phase 2 alone} {
     set a [capopt::taus $in $char ss_hot 10e-6 10e-6 400e-15 200e-15 0 0]
@@ -82,6 +96,38 @@ test crossover-load {the optimiser adds OTA2 load to hold the bound} {
     list [expr {$l2 > 10e-15}] [expr {[dict get $v excess] < 0.01}]
 } {1 1}
 
+# What the schematics build
+test built-known {units, fingers and load capacitors read from the two schematics} {
+    set b [capopt::read_built $in [file join $cases int1.sch] [file join $cases int2.sch]]
+    list [dict get $b n1] [dict get $b nint1] [dict get $b nt1] [dict get $b n2] [dict get $b nt2] \
+        [near [dict get $b cint1] 400e-15 1e-9] [near [dict get $b it1] 100e-6 1e-9] [near [dict get $b it2] 20e-6 1e-9] \
+        [expr {[dict get $b cl1] == 0}] [near [dict get $b cl2] [expr {50e-15*10.15*5.15/(5.15*5.15)}] 1e-9]
+} {2 8 40 1 8 1 1 1 1 1}
+
+test built-missing-device {a schematic without its tail is an error} -body {
+    set text [regsub -line {^.*name=M0 .*$} [slurp [file join $cases int2.sch]] ""]
+    capopt::read_built $in [file join $cases int1.sch] [scratch int2_no_tail.sch $text]
+} -returnCodes error -match glob -result {*has no device M0*}
+
+test built-garbled-count {a finger count that is not a whole number is an error} -body {
+    set text [string map {"W=80 nf=40" "W=80 nf=4.5"} [slurp [file join $cases int1.sch]]]
+    capopt::read_built $in [scratch int1_garbled.sch $text] [file join $cases int2.sch]
+} -returnCodes error -match glob -result {*M0 has nf=4.5*}
+
+test built-ratio {a Cint1 that is not four times Cs1 is an error} -body {
+    set text [string map {"W=5 L=5 MF=8" "W=5 L=5 MF=6"} [slurp [file join $cases int1.sch]]]
+    capopt::read_built $in [scratch int1_ratio.sch $text] [file join $cases int2.sch]
+} -returnCodes error -match glob -result {*Cint1 is not four times Cs1*}
+
+test table-differ {the table names the items where the schematics differ from the chosen values} {
+    set out [file join [::tcltest::temporaryDirectory] table_differ.md]
+    exec tclsh [file join $root scripts capopt_run.tcl] [file join $cases inputs.txt] [file join $cases char.txt] \
+        [file join $cases int1.sch] [file join $cases int2.sch] $out
+    set text [slurp $out]
+    list [regexp {\| OTA1 tail \| 4 fingers, 10.0 uA \| 40 fingers, 100.0 uA \|} $text] \
+        [regexp {differ from the chosen values in: OTA2 load capacitor, OTA1 tail} $text]
+} {1 1}
+
 # Broken inputs must fail
 test missing-key {a missing key is an error} -body {
     set text [regsub -line {^tau2_target.*$} [slurp [file join $cases inputs.txt]] ""]
@@ -110,7 +156,7 @@ test missing-file {a missing file is an error} -body {
 test run-fails {the generator exits non-zero on a broken input} {
     set out [file join [::tcltest::temporaryDirectory] table.md]
     set code [catch {exec tclsh [file join $root scripts capopt_run.tcl] [scratch broken.txt "unit_cap fifty\n"] \
-        [file join $cases char.txt] $out} message]
+        [file join $cases char.txt] [file join $cases int1.sch] [file join $cases int2.sch] $out} message]
     list $code [file exists $out]
 } {1 0}
 

@@ -46,67 +46,67 @@ C {ipin.sym} -400 -360 0 0 {name=p38 lab=rstb}
 C {iopin.sym} -400 -340 0 0 {name=p39 lab=vdda}
 C {iopin.sym} -400 -320 0 0 {name=p40 lab=vssa}
 T {OTA1, folded cascode, tail from the capacitor table} 0 -1200 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 -1070 0 0 {name=l2 sig_type=std_logic lab=fa}
 C {lab_pin.sym} -20 -1100 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 -1100 0 0 {name=l4 sig_type=std_logic lab=vdda}
-T {source, 50 uA, long for ro} 60 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M4 L=1 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {source, 100 uA, long for ro} 60 -1120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1100 0 0 {name=M4 L=1 W=200 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1130 0 0 {name=l5 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 320 -1070 0 0 {name=l6 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 280 -1100 0 0 {name=l7 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 -1100 0 0 {name=l8 sig_type=std_logic lab=vdda}
 T {source, twin of M3} 360 -1120 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=M5 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -1000 0 0 {name=M5 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1030 0 0 {name=l9 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 -970 0 0 {name=l10 sig_type=std_logic lab=oap}
 C {lab_pin.sym} -20 -1000 0 0 {name=l11 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 20 -1000 0 0 {name=l12 sig_type=std_logic lab=vdda}
-T {cascode, 25 uA, full density to keep the folding pole} 60 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=M6 L=0.5 W=20 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {cascode, 50 uA, full density to keep the folding pole} 60 -1020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -1000 0 0 {name=M6 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -1030 0 0 {name=l13 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 -970 0 0 {name=l14 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 280 -1000 0 0 {name=l15 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 320 -1000 0 0 {name=l16 sig_type=std_logic lab=vdda}
 T {cascode, twin of M5} 360 -1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -880 0 0 {name=M1 L=0.3 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -880 0 0 {name=M1 L=0.3 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -910 0 0 {name=l17 sig_type=std_logic lab=fa}
 C {lab_pin.sym} 20 -850 0 0 {name=l18 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 -880 0 0 {name=l19 sig_type=std_logic lab=vgp}
 C {lab_pin.sym} 20 -880 0 0 {name=l20 sig_type=std_logic lab=vssa}
-T {input, 12 um fingers, weak inversion} 60 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -880 0 0 {name=M2 L=0.3 W=24 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {input, 24 um fingers, weak inversion} 60 -900 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 -880 0 0 {name=M2 L=0.3 W=48 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -910 0 0 {name=l21 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 320 -850 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 280 -880 0 0 {name=l23 sig_type=std_logic lab=vgn}
 C {lab_pin.sym} 320 -880 0 0 {name=l24 sig_type=std_logic lab=vssa}
 T {input, twin of M1} 360 -900 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 150 -780 0 0 {name=M0 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 150 -780 0 0 {name=M0 L=1 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 170 -810 0 0 {name=l25 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 170 -750 0 0 {name=l26 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 130 -780 0 0 {name=l27 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 170 -780 0 0 {name=l28 sig_type=std_logic lab=vssa}
-T {tail, 50 uA} 210 -800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {tail, 100 uA} 210 -800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -680 0 0 {name=M7 L=0.5 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l29 sig_type=std_logic lab=oap}
 C {lab_pin.sym} 20 -650 0 0 {name=l30 sig_type=std_logic lab=na}
 C {lab_pin.sym} -20 -680 0 0 {name=l31 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 20 -680 0 0 {name=l32 sig_type=std_logic lab=vssa}
-T {cascode, 25 uA, half density for swing} 60 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {cascode, 50 uA, half density for swing} 60 -700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -680 0 0 {name=M8 L=0.5 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -710 0 0 {name=l33 sig_type=std_logic lab=oan}
 C {lab_pin.sym} 320 -650 0 0 {name=l34 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 280 -680 0 0 {name=l35 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 320 -680 0 0 {name=l36 sig_type=std_logic lab=vssa}
 T {cascode, twin of M7} 360 -700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -580 0 0 {name=M9 L=1 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -610 0 0 {name=l37 sig_type=std_logic lab=na}
 C {lab_pin.sym} 20 -550 0 0 {name=l38 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} -20 -580 0 0 {name=l39 sig_type=std_logic lab=cmfb}
 C {lab_pin.sym} 20 -580 0 0 {name=l40 sig_type=std_logic lab=vssa}
 T {sink, set by CMFB, density of the vbcm replica} 60 -600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=40 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -580 0 0 {name=M10 L=1 W=80 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -610 0 0 {name=l41 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 320 -550 0 0 {name=l42 sig_type=std_logic lab=vssa}
 C {lab_pin.sym} 280 -580 0 0 {name=l43 sig_type=std_logic lab=cmfb}
