@@ -13,8 +13,10 @@ rd d_src d 50
 vdb_src db_src 0 {vdd}
 rdb db_src db 50
 
-* clock through 50 ohm; the reference run holds it low from tstretch on, which stretches phase 2
-.param tstretch=1 tclk=62.5n
+* Clock through 50 ohm, held low from the middle of the first phase 2 after the common-mode reset
+* (loop cycle 0, whose clock rise is the twelfth after en). That phase runs on to give the final
+* value, and up to 25 ns it is the same as with the normal clock.
+.param tclk=62.5n tstretch={12.75*tclk}
 vclk_raw clk_raw 0 pulse(0 {vdd} 0 0.2n 0.2n {tclk/2-0.2n} {tclk})
 bclk clk_src 0 v = 'time < tstretch ? v(clk_raw) : 0'
 rclk clk_src clk 50
@@ -37,18 +39,20 @@ cy2n y2n vssa 15f
 set num_threads=1
 save v(supply) v(y1p) v(y1n) v(p2) v(rst) v(tpp) v(tpn) v(vgp) v(vgn) v(vinp) v(vinn) v(vrefp) v(vrefn)
 
-* Normal clock: the first integrating phase after the common-mode reset. Steps of up to 0.25 ns
-* move the error by at most 0.0006 % against 0.1 ns at the four corners, in 0.6 of the CPU time
-* (design notes).
-tran 0.1n 840n 0 0.25n
+* Steps of up to 0.25 ns move the error by at most 0.0006 % against 0.1 ns at the four corners,
+* in 0.6 of the CPU time (design notes).
+tran 0.1n 1.05u 0 0.25n
 let half = 0.5*v(supply)[0]
 meas tran t_rst when v(rst)=$&half fall=1
 meas tran t_start when v(p2)=$&half rise=1 from=$&t_rst
 let t25 = t_start + 25n
 let tpre = t_start - 0.5n
+let tfin = t_start + 190n
 let yd = v(y1p) - v(y1n)
 meas tran y_start find yd at=$&tpre
 meas tran y_25 find yd at=$&t25
+meas tran y_final find yd at=$&tfin
+meas tran p2_final find v(p2) at=$&tfin
 meas tran tpp_peak max v(tpp) from=$&tpre to=$&t25
 meas tran tpn_low min v(tpn) from=$&tpre to=$&t25
 let tvg = t_start + 2n
@@ -59,36 +63,24 @@ let vref_d = v(vrefp) - v(vrefn)
 meas tran vin_s find vin_d at=$&tpre
 meas tran vref_s find vref_d at=$&tpre
 
-* keep the first run's figures as variables, which outlive its plot
-set t_start = "$&t_start"
-set y_start = "$&y_start"
-set y_25 = "$&y_25"
-set ideal = "$&vin_s + $&vref_s"
-set tpp_peak = "$&tpp_peak"
-set tpn_low = "$&tpn_low"
-set tpp_2ns = "$&tpp_2ns"
-set vgp_2ns = "$&vgp_2ns"
+let step = y_final - y_start
+let error_pct = 100*abs(y_25 - y_final)/abs(step)
+let step_ratio = step/(0.25*(vin_s + vref_s))
+let t_start_ns = t_start*1e9
 
-* stretched phase 2 for the final value
-let gate = $t_start + 5n
-alterparam tstretch=$&gate
-reset
-tran 0.1n 1.05u 0 0.25n
-let yd = v(y1p) - v(y1n)
-let tfin = $t_start + 190n
-meas tran y_final find yd at=$&tfin
-
-let step = y_final - $y_start
-let error_pct = 100*abs($y_25 - y_final)/abs(step)
-let step_ratio = step/(0.25*($ideal))
-let t_start_ns = $t_start*1e9
+* the stretch must fall inside that phase and hold it to the final value
+let t_gate = 12.75*62.5n
+if (t_start gt t_gate) or (p2_final lt half)
+  echo "settle: phase 2 of loop cycle 0 was not the stretched one"
+  let error_pct = 999
+end
 echo "error_pct = $&error_pct"
 echo "step_v = $&step"
 echo "step_ratio = $&step_ratio"
-echo "tpp_peak_v = $tpp_peak"
-echo "tpn_low_v = $tpn_low"
-echo "tpp_2ns_v = $tpp_2ns"
-echo "vgp_2ns_v = $vgp_2ns"
+echo "tpp_peak_v = $&tpp_peak"
+echo "tpn_low_v = $&tpn_low"
+echo "tpp_2ns_v = $&tpp_2ns"
+echo "vgp_2ns_v = $&vgp_2ns"
 echo "phase_start_ns = $&t_start_ns"
 .endc
 .end

@@ -2,7 +2,9 @@ caudsm start-up with the clock starting 0.5 us after enable
 .param vin_diff=0.45 tclk0=700n ten=200n st_level=0
 .include top_fixture.spice
 
-.tran 1n 2.25u
+* Allow 2 ns steps: at the four corners the common-mode errors move by at most 0.3 mV against
+* 1 ns steps, in three quarters of the CPU time (design notes).
+.tran 1n 2.25u 0 2n
 .options klu
 
 .control
