@@ -74,11 +74,13 @@ foreach vin 0.855 -0.855
     set step_pos = "$&step"
     set end_pos = "$&y_final"
     set cycle_pos = "$&cycle"
+    set start_pos = "$&t_start"
   else
     set error_neg = "$&error"
     set step_neg = "$&step"
     set end_neg = "$&y_final"
     set cycle_neg = "$&cycle"
+    set start_neg = "$&t_start"
   end
 end
 
@@ -95,5 +97,7 @@ echo "end_pos_v = $end_pos"
 echo "end_neg_v = $end_neg"
 echo "cycle_pos = $cycle_pos"
 echo "cycle_neg = $cycle_neg"
+echo "start_pos_s = $start_pos"
+echo "start_neg_s = $start_neg"
 .endc
 .end

@@ -25,7 +25,7 @@ proc gnuplot {script} {
 # Check that every corner ran
 foreach corner $corners {
     set folder($corner) [file join $runs $corner]
-    foreach file {command.log spectrum_circuit.txt spectrum_ideal.txt settle_wave.txt loop_gain.txt} {
+    foreach file {command.log spectrum_circuit.txt spectrum_ideal.txt settle_pos.txt settle_neg.txt loop_gain.txt} {
         if {![file readable [file join $folder($corner) $file]]} {
             error "$corner: no $file in $folder($corner)"
         }
@@ -57,13 +57,16 @@ plot '[file join $folder($worst) spectrum_ideal.txt]' using 1:2 with lines lc rg
      '[file join $folder($worst) spectrum_circuit.txt]' using 1:2 with lines lc rgb '#1f4e9c' title 'model at $worst ([format %.1f $sndr($worst)] dB SNDR)'
 "
 
-# int1 settling error after the first integrating phase starts, every corner
+# int1 settling error on the loop's largest step after the reset, the worse sign at every corner
 set plots {}
 foreach corner $corners {
-    set final [read_figure $folder($corner) settle_y_final]
-    set step [read_figure $folder($corner) settle_step_v]
-    set start [read_figure $folder($corner) settle_t_start]
-    lappend plots "'[file join $folder($corner) settle_wave.txt]' using ((\$1 - $start)*1e9):(100*abs(\$2 - $final)/abs($step)) with lines title '$corner'"
+    set sign pos
+    if {[read_figure $folder($corner) settle_error_neg_pct] > [read_figure $folder($corner) settle_error_pos_pct]} { set sign neg }
+    set final [read_figure $folder($corner) settle_end_${sign}_v]
+    set step [read_figure $folder($corner) settle_step_${sign}_v]
+    set start [read_figure $folder($corner) settle_start_${sign}_s]
+    set vin [expr {$sign eq "pos" ? "+0.855" : "-0.855"}]
+    lappend plots "'[file join $folder($corner) settle_$sign.txt]' using ((\$1 - $start)*1e9):(100*abs(\$2 - $final)/abs($step)) with lines title '$corner, $vin V'"
 }
 puts "plots: int1 settling"
 gnuplot "$terminal
@@ -76,7 +79,7 @@ set ylabel 'error (% of step)'
 set grid
 set arrow from graph 0, first 0.2 to graph 1, first 0.2 nohead dt 2
 set arrow from 25, graph 0 to 25, graph 1 nohead dt 2
-set title 'int1 extracted, first integrating phase after the reset, worst step'
+set title \"int1 extracted, the loop's largest step after the reset, worse sign\"
 plot [join $plots {, }]
 "
 
