@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, by reading it against the requirements and working
 concrete cases by hand. A second reading of the plan added row 9. Rows 10 to 15 come from a review
-of the first cut, each found by a run outside the project and repeated here. Rows 16 to 28 come from
+of the first cut, each found by a run outside the project and repeated here. Rows 16 to 29 come from
 a review of the landed design, each repeated here with the shortest run that shows it. Each row gives the
 failing case, how bad it is, the fix, and the test or run that now covers it. Runs named here are
 in the README's results table or in the design notes.
@@ -262,3 +262,9 @@ in the README's results table or in the design notes.
        the settle bench takes 0.25 ns steps.
      - The clean-clone CI runs of a062424 (29.4 minutes, 205.7 CPU-minutes) and e90aeac (21.9
        minutes, 154.1 CPU-minutes), with every run's CPU time in the design notes ("CI time").
+   * - 29
+     - The settle bench's one step from the reset missed the loop's steps near OTA1's swing: 0.247 %
+       at ss_hot.
+     - Breaks int1_settle
+     - The optimiser counts the CMFB sense capacitors; OTA1 at its 100 uA.
+     - int1_settle_loop at every corner.

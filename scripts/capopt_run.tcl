@@ -59,6 +59,7 @@ proc write_table {inputs_path char_path int1_path int2_path out_path} {
     }
     lappend text "" [format "Worst time constant against its target: %.2f of it on phase 1, %.2f on phase 2 (targets %s ns for OTA1, %s ns for OTA2)." \
         [dict get $verdict phase1] [dict get $verdict phase2] [ns [dict get $in tau1_target]] [ns [dict get $in tau2_target]]]
+    lappend text "" "These are the optimiser's estimates from its inputs. The datasheet's model table gives the time constants that the model benches simulate at each corner."
     lappend text "" "## Before rounding" ""
     lappend text "The optimiser's continuous answer: Cint1 [ff [dict get $solution cint1]] fF, Cint2 [ff [dict get $solution cint2]] fF, load capacitors [ff [dict get $solution cl1]] and [ff [dict get $solution cl2]] fF, tails [ua [dict get $solution it1]] and [ua [dict get $solution it2]] uA, worst time constant [format %.2f [dict get $solution worst]] of its target."
     set channel [open $out_path w]

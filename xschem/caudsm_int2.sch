@@ -43,7 +43,7 @@ C {ipin.sym} -400 -420 0 0 {name=p35 lab=rst}
 C {ipin.sym} -400 -400 0 0 {name=p36 lab=rstb}
 C {iopin.sym} -400 -380 0 0 {name=p37 lab=vdda}
 C {iopin.sym} -400 -360 0 0 {name=p38 lab=vssa}
-T {OTA2, folded cascode, tail from the capacitor table} 0 -1200 0 0 0.4 0.4 {}
+T {OTA2, folded cascode, 8 tail fingers where the capacitor table asks for 12} 0 -1200 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -1100 0 0 {name=M3 L=1 W=40 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -1130 0 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 -1070 0 0 {name=l2 sig_type=std_logic lab=fa}
@@ -138,7 +138,7 @@ T {Cint2, twin} 930 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -760 0 0 {name=CL2P model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 700 -790 0 0 {name=l57 sig_type=std_logic lab=y2p}
 C {lab_pin.sym} 700 -730 0 0 {name=l58 sig_type=std_logic lab=vssa}
-T {load, 32 fF, holds the phase-1 loop under the folding pole} 730 -780 0 0 0.2 0.2 {}
+T {load, 32 fF, from an earlier capacitor table} 730 -780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -760 0 0 {name=CL2N model=cap_mim_m3_1 W=3.85 L=3.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -790 0 0 {name=l59 sig_type=std_logic lab=y2n}
 C {lab_pin.sym} 900 -730 0 0 {name=l60 sig_type=std_logic lab=vssa}

@@ -11,7 +11,7 @@ The loop is the delayed two-integrator form with NTF = (1 - z^-1)^2. The first i
 1/4 of the input and of the DAC, the second 1/2 of the first integrator's output and 1/4 of the
 DAC. Both integrators are bottom-plate sampled on folded-cascode OTAs with switched-capacitor
 common-mode feedback, a fixed sense capacitor from each output to the sink gates with two refresh
-pairs that take turns. The sampling and integrating capacitors and the OTA currents are chosen by
+pairs that take turns. The sampling and integrating capacitors and OTA1's current are chosen by
 an optimiser that minimises the worst time constant tau = C_load/(beta Gm) of each clock phase
 (after Abcarius, "High-Speed/Low-Cost Delta-Sigma Modulation Techniques for Analog-to-Digital
 Conversion", McGill University, 1998, section 3.3.1), under a crossover bound that keeps each
@@ -44,38 +44,41 @@ and the other five cells are schematics with junction areas and the estimated wi
 cell. signoff labels such a row "met on the schematic", because not every cell of its bench is
 drawn. Model rows run the real-number model with block parameters simulated in the same run, and
 the self-test rows run the whole modulator with the controller's RTL in ngspice through d_cosim.
-The figures were made by the sign-off runs inside `make test` in a clean clone of commit 9cf2883,
+The figures were made by the sign-off runs inside `make test` in a clean clone of commit 0295502,
 from the spec check of signoff/caudsm.toml, which ended `SIGNOFF OPEN` with sndr alone failing,
 on the pending list. A range gives the spread over the mismatch samples, and the rows from
 selftest_density on are the project's own. The density counts are known to about one decision
-(design notes, "Step control of the long transients"), and at tt the count is 99 of 128, the
-highest that the 0.78 limit allows.
+(design notes, "Step control of the long transients"). int1_settle_loop is the first
+integrator's settling on the loop's own largest steps in the whole modulator, with the top
+cell's wires and the comparator: a DC input of +0.855 or -0.855 V from the end of the
+common-mode reset, read on the first integrating phase whose step ends beyond 0.75 V
+differential.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | source |
 |---|---|---|---|---|---|---|
-| power | at most 9 mW | 0.473 |  |  |  | extracted int1, other cells schematic |
-| int1_settle | at most 0.2 % | 0.0149 | 0.125 | 0.0993 | 0.0118 | extracted int1 |
-| int1_settle_stretch | at most 0.05 %, stretch | 0.0149 | 0.125 | 0.0993 | 0.0118 | extracted int1 |
-| ota1_ph1_gain | at least 60 dB | 63.95 | 61.72 | 61.93 | 64.88 | extracted int1 |
-| ota1_ph1_pm | at least 60 deg | 78.1 | 80.8 | 79.6 | 76.2 | extracted int1 |
-| ota1_ph1_cm_pm | at least 60 deg | 84.7 | 84.7 | 83.0 | 85.2 | extracted int1 |
-| ota1_ph2_gain | at least 60 dB | 63.98 | 61.46 | 61.99 | 64.93 | extracted int1 |
-| ota1_ph2_pm | at least 60 deg | 80.5 | 83.5 | 83.1 | 78.4 | extracted int1 |
-| ota1_ph2_cm_pm | at least 60 deg | 83.6 | 83.4 | 82.8 | 84.1 | extracted int1 |
-| ota2_ph1_gain | at least 60 dB | 63.99 | 62.21 | 62.57 | 64.15 | schematic int2, extracted int1 beside it |
-| ota2_ph1_pm | at least 60 deg | 79.7 | 81.5 | 80.2 | 78.4 | schematic int2, extracted int1 beside it |
-| ota2_ph1_cm_pm | at least 60 deg | 77.4 | 76.7 | 75.3 | 78.0 | schematic int2, extracted int1 beside it |
-| ota2_ph2_gain | at least 60 dB | 63.99 | 61.89 | 62.58 | 64.15 | schematic int2, extracted int1 beside it |
+| power | at most 9 mW | 0.646 |  |  |  | extracted int1, other cells schematic |
+| int1_settle | at most 0.2 % | 0.0124 | 0.0143 | 0.0194 | 0.0109 | extracted int1 |
+| int1_settle_stretch | at most 0.05 %, stretch | 0.0124 | 0.0143 | 0.0194 | 0.0109 | extracted int1 |
+| ota1_ph1_gain | at least 60 dB | 63.96 | 61.73 | 61.96 | 64.88 | extracted int1 |
+| ota1_ph1_pm | at least 60 deg | 71.3 | 75.0 | 73.0 | 68.8 | extracted int1 |
+| ota1_ph1_cm_pm | at least 60 deg | 86.5 | 85.8 | 84.6 | 88.1 | extracted int1 |
+| ota1_ph2_gain | at least 60 dB | 63.99 | 61.47 | 62.0 | 64.93 | extracted int1 |
+| ota1_ph2_pm | at least 60 deg | 74.0 | 78.4 | 77.0 | 71.1 | extracted int1 |
+| ota1_ph2_cm_pm | at least 60 deg | 85.8 | 84.5 | 84.8 | 87.5 | extracted int1 |
+| ota2_ph1_gain | at least 60 dB | 63.99 | 62.21 | 62.58 | 64.15 | schematic int2, extracted int1 beside it |
+| ota2_ph1_pm | at least 60 deg | 79.7 | 81.5 | 80.1 | 78.4 | schematic int2, extracted int1 beside it |
+| ota2_ph1_cm_pm | at least 60 deg | 77.4 | 76.7 | 75.4 | 77.8 | schematic int2, extracted int1 beside it |
+| ota2_ph2_gain | at least 60 dB | 63.99 | 61.89 | 62.57 | 64.14 | schematic int2, extracted int1 beside it |
 | ota2_ph2_pm | at least 60 deg | 86.7 | 89.4 | 89.9 | 85.1 | schematic int2, extracted int1 beside it |
-| ota2_ph2_cm_pm | at least 60 deg | 80.9 | 81.9 | 81.1 | 80.4 | schematic int2, extracted int1 beside it |
-| int1_startup | at most 20 mV | 2.1 | 2.87 | 2.37 | 5.57 | extracted int1 |
-| int2_startup | at most 20 mV | 0.713 | 1.45 | 1.89 | 1.61 | schematic int2, extracted int1 beside it |
-| density_tt | 0.72 to 0.78 | 0.773 |  |  |  | extracted int1, other cells schematic |
-| density | 0.72 to 0.78 | 0.773 | 0.758 | 0.758 | 0.758 | extracted int1, other cells schematic |
-| sndr | at least 56 dB | 55.13 | 54.95 | 54.68 | 54.6 | model |
-| sndr_stretch | at least 60 dB, stretch | 55.13 | 54.95 | 54.68 | 54.6 | model |
-| selftest_count | 502 to 522, 8 samples | 510 to 515 | 510 to 514 | 510 to 515 | 510 to 515 | model, offsets from extracted int1 |
-| model_agreement | at most 0.025 | 0.0156 | 0.00781 | 0.0156 | 0.00781 | model against extracted int1 and schematic cells |
+| ota2_ph2_cm_pm | at least 60 deg | 80.9 | 82.0 | 81.3 | 80.3 | schematic int2, extracted int1 beside it |
+| int1_startup | at most 20 mV | 2.17 | 2.88 | 2.46 | 6.15 | extracted int1 |
+| int2_startup | at most 20 mV | 0.743 | 1.49 | 1.83 | 1.57 | schematic int2, extracted int1 beside it |
+| density_tt | 0.72 to 0.78 | 0.75 |  |  |  | extracted int1, other cells schematic |
+| density | 0.72 to 0.78 | 0.75 | 0.75 | 0.758 | 0.758 | extracted int1, other cells schematic |
+| sndr | at least 56 dB | 54.85 | 54.85 | 54.76 | 54.69 | model |
+| sndr_stretch | at least 60 dB, stretch | 54.85 | 54.85 | 54.76 | 54.69 | model |
+| selftest_count | 502 to 522, 8 samples | 510 to 515 | 510 to 515 | 510 to 514 | 510 to 514 | model, offsets from extracted int1 |
+| model_agreement | at most 0.025 | 0.0156 | 0.00781 | 0 | 0.00781 | model against extracted int1 and schematic cells |
 | ctrl_reset | at most 0 | 0 |  |  |  | RTL in Icarus |
 | ctrl_bench | at most 0 | 0 |  |  |  | RTL in Icarus |
 | flow_period | at most 62.5 ns | 62.5 |  |  |  | routed controller (OpenROAD) |
@@ -86,38 +89,39 @@ highest that the 0.78 limit allows.
 | flow_hold_slow | at least 0 ns | 0.929 |  |  |  | routed controller (OpenROAD) |
 | flow_setup_fast | at least 0 ns | 17.7 |  |  |  | routed controller (OpenROAD) |
 | flow_hold_fast | at least 0 ns | 0.284 |  |  |  | routed controller (OpenROAD) |
-| selftest_density | 0.47 to 0.53 | 0.508 | 0.508 | 0.5 | 0.508 | extracted int1, other cells schematic, controller RTL in d_cosim |
+| selftest_density | 0.47 to 0.53 | 0.516 | 0.508 | 0.508 | 0.5 | extracted int1, other cells schematic, controller RTL in d_cosim |
 | selftest_frame | at most 0 | 0 | 0 | 0 | 0 | extracted int1, other cells schematic, controller RTL in d_cosim |
-| int1_startup_mismatch | at most 20 mV, 8 samples | 0.987 to 5.38 |  |  | 2.64 to 9.00 | extracted int1 |
-| int2_startup_mismatch | at most 20 mV, 8 samples | 0.751 to 4.50 |  |  | 0.781 to 5.17 | schematic int2, extracted int1 beside it |
+| int1_startup_mismatch | at most 20 mV, 8 samples | 0.901 to 4.85 |  |  | 2.30 to 9.13 | extracted int1 |
+| int2_startup_mismatch | at most 20 mV, 8 samples | 0.773 to 4.53 |  |  | 0.867 to 5.15 | schematic int2, extracted int1 beside it |
 | ota1_swing_high | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
 | ota1_swing_low | at least 0.35 V | 0.431 | 0.379 | 0.458 | 0.462 | extracted int1 |
-| sampling_input | at most 0.1 mV | 0.008 | 0.0078 | 0.0151 | 0.006 | extracted int1 |
-| sampling_selftest | at most 0.1 mV | 0.0056 | 0.0052 | 0.0277 | 0.0032 | extracted int1 |
-| sampling_int2_y1 | at most 0.5 mV | 0.0458 | 0.0192 | 0.0266 | 0.0844 | schematic int2 |
-| sampling_c2b | at most 0.5 mV | 0.0492 | 0.0137 | 0.0275 | 0.0547 | schematic int2 |
-| startup_late_clock | at most 20 mV | 4.51 | 3.39 | 2.62 | 11.3 | extracted int1 |
-| startup_late_clock_int2 | at most 20 mV | 0.703 | 1.45 | 1.99 | 1.58 | schematic int2, extracted int1 beside it |
-| selftest_count_nominal | 502 to 522 | 512 | 513 | 513 | 512 | model, offsets from extracted int1 |
-| offset_total | -12 to 12 mV, 8 samples | -1.91 to 3.87 | -1.88 to 3.69 | -2.00 to 3.97 | -2.09 to 4.03 | extracted int1, schematic comparator |
+| sampling_input | at most 0.1 mV | 0.011 | 0.0079 | 0.0152 | 0.008 | extracted int1 |
+| sampling_selftest | at most 0.1 mV | 0.0062 | 0.0054 | 0.027 | 0.0031 | extracted int1 |
+| sampling_int2_y1 | at most 0.5 mV | 0.0257 | 0.0193 | 0.0263 | 0.0835 | schematic int2 |
+| sampling_c2b | at most 0.5 mV | 0.0499 | 0.0137 | 0.0232 | 0.0543 | schematic int2 |
+| int1_settle_loop | at most 0.2 % | 0.0208 | 0.0293 | 0.024 | 0.016 | extracted int1 |
+| startup_late_clock | at most 20 mV | 5.32 | 5.09 | 4.17 | 15.6 | extracted int1 |
+| startup_late_clock_int2 | at most 20 mV | 0.732 | 1.49 | 2.03 | 1.55 | schematic int2, extracted int1 beside it |
+| selftest_count_nominal | 502 to 522 | 512 | 513 | 512 | 512 | model, offsets from extracted int1 |
+| offset_total | -12 to 12 mV, 8 samples | -1.93 to 4.62 | -2.06 to 4.61 | -2.16 to 4.96 | -1.91 to 4.72 | extracted int1, schematic comparator |
 
 The SNDR row is out of reach for this loop at OSR 32: the ideal loop's median is 55.10 dB over 73
-tones and 55.16 dB over 16 noise seeds on the bench's tone and FFT, and the model's median is 54.60
-to 55.13 dB over the corners. It stays in `signoff/pending` with its reason, and CI prints that
+tones and 55.16 dB over 16 noise seeds on the bench's tone and FFT, and the model's median is 54.69
+to 54.85 dB over the corners. It stays in `signoff/pending` with its reason, and CI prints that
 list. The three recorded attempts are in doc/attempts/, one file each, and signoff reports the row
 as unmet and recorded as out of reach.
 
 ![caudsm_int1 layout](doc/caudsm_int1_layout.png)
 
-The layout above (147.5 x 156.9 um) is rendered from the built GDS by `make layout-png`. Its two
+The layout above (147.5 x 168.9 um) is rendered from the built GDS by `make layout-png`. Its two
 halves are mirror images about the vertical axis: the switches at the top, the capacitor array in
 the middle and the OTA at the bottom, joined by two short channels. `signoff run
 signoff/caudsm_int1.toml` checks it with the kit's DRC decks, matches it against the schematic
 with netgen, reads the symmetry of its extraction (every clock's coupling to the two halves of
 the top plates and virtual grounds, and each pair's capacitance to vssa), and settles it on its
-extraction. In the CI run of 9cf2883 every clock's two couplings were equal to the printed
-0.0001 fF (limit 0.01 fF), and the pairs' capacitances to vssa were at most 0.45 fF apart (limit
-1 fF). That run ends `SIGNOFF OPEN`: its settle row stays on the pending list, because
+extraction. In the CI run of 0295502 every clock's two couplings were equal to the printed
+0.0001 fF (limit 0.01 fF), and the pairs' capacitances to vssa were at most 0.84 fF apart (limit
+1 fF), the folding nodes of the A B B A input pair. That run ends `SIGNOFF OPEN`: its settle row stays on the pending list, because
 signoff judges a row of kind analog as met only when every cell of its bench is drawn, and the
 clock generator, bias, DAC and int2 are schematics. The same locked row is met in
 `signoff/caudsm.toml`, with int1 extracted.
@@ -146,16 +150,15 @@ ends with a line `N passed, N failed`. Every configuration starts at once: signo
 which has the most planted faults, with -j of the cores, and signoff/caudsm_int1.toml with a
 quarter of them.
 
-In a clean clone of commit 9cf2883, run alone on the 8-core machine with an empty HOME, `.ci/run`
-ended `64 passed, 0 failed` after 26.4 minutes and took 186.0 CPU-minutes (user plus system of
+In a clean clone of commit 0295502, run alone on the 8-core machine with an empty HOME, `.ci/run`
+ended `71 passed, 0 failed` after 12.7 minutes and took 88.9 CPU-minutes (user plus system of
 `time bash .ci/run`), against the 30 minutes and 180 CPU-minutes that the whole of CI should take.
-The CPU budget was missed by 3 %. A second clean-clone run, of commit fef13a8, whose changes
-after 9cf2883 are documents and plots only, ended the same way after 25.1 minutes and 180.8
-CPU-minutes, still 0.4 % over. The same machine is not steady: the run of commit e90aeac took
-21.9 minutes and 154.1 CPU-minutes, and the one of a062424, with the same decks but for the
-settle bench's step, 29.4 minutes and 205.7 CPU-minutes. Between e90aeac and 9cf2883 the
-controller's flow, which no change touched, went from 136 to 192 CPU seconds. The design notes
-("CI time") give the CPU time of every bench in these runs.
+The same machine is not steady, and this run found it fast: the controller's flow, which no
+change touched, took 68 CPU seconds, against 136 in the run of e90aeac and 192 in the run of
+9cf2883, which took 26.4 minutes and 186.0 CPU-minutes. Scaled by the benches that both runs
+made unchanged (0.45 to 0.55 of their CPU time in 9cf2883's run), the run of 0295502 would have
+taken about 160 to 195 CPU-minutes on the machine of that day. The design notes ("CI time") give
+the CPU time of every bench in these runs.
 
 Run alone on the otherwise idle 8-core machine, the density run at tt took 121 CPU-seconds in
 ngspice for its 163 cycles, 0.74 s a cycle (the run folder of `signoff sim signoff/caudsm.toml
@@ -181,7 +184,7 @@ Other targets:
 | `make flow` | the controller through the stock OpenROAD flow on sky130_fd_sc_hd, printing slacks and violations |
 | `make plots` | the datasheet's plots, from runs at the four corners (about 25 CPU-minutes) |
 | `make tables` | prints the datasheet's two tables from the last `signoff run signoff/caudsm.toml` |
-| `make caps` | rewrites the capacitor table from `data/capopt_inputs.txt` and `data/ota_char.txt` |
+| `make caps` | rewrites the capacitor table from `data/capopt_inputs.txt`, `data/ota_char.txt` and the two integrators' schematics |
 | `make ota-char` | re-measures the OTAs at ss_hot and ff_cold for the optimiser |
 | `make review-startup` | start-up with the clock starting 0.5 us after en, every corner |
 | `make review-timing` | non-overlap, early-phase lead and clock-to-dout at ff_cold and ss_cold |

@@ -31,6 +31,8 @@ The schematics differ from the chosen values in: OTA2 load capacitor, OTA2 tail.
 
 Worst time constant against its target: 0.83 of it on phase 1, 1.50 on phase 2 (targets 1.50 ns for OTA1, 3.00 ns for OTA2).
 
+These are the optimiser's estimates from its inputs. The datasheet's model table gives the time constants that the model benches simulate at each corner.
+
 ## Before rounding
 
 The optimiser's continuous answer: Cint1 464 fF, Cint2 200 fF, load capacitors 0 and 0 fF, tails 93.0 and 28.0 uA, worst time constant 1.04 of its target.

@@ -233,7 +233,8 @@ the wrapper `spice/caudsm_int1_wl.spice` no longer adds estimates.
 
 ### Mirrored halves
 
-The present drawing (commit 321c7f5, 147.5 x 156.9 um) stacks the parts on one vertical mirror
+The drawing of commit 321c7f5 (147.5 x 156.9 um, 168.9 um tall since OTA1 went to 40 fingers in
+commit 5efe82a) stacks the parts on one vertical mirror
 axis: the switches at the top, turned upside down, a 14 um channel, the capacitor array, a 5.6 um
 channel, and the OTA at the bottom. The old channel took about 82 um of the cell's 134 um height.
 Each differential pair shares one channel level, its p track on one side of the axis and its n
@@ -247,32 +248,35 @@ The extraction gives these figures (`tclsh scripts/couplings.tcl
 build/extracted/caudsm_int1_joined.spice`, which the own rows int1_clock_coupling and
 int1_pair_vssa of caudsm_int1.toml read with limits of 0.01 fF and 1 fF):
 
-| pair | to vssa, first drawing (fF) | to vssa, mirrored (fF) |
-|---|---|---|
-| tpp, tpn | 16.58, 20.48 | 6.61, 6.82 |
-| vgp, vgn | 25.64, 30.84 | 15.39, 15.13 |
-| y1p, y1n | 39.44, 36.55 | 26.58, 26.71 |
-| oap, oan | 5.65, 5.42 | 2.63, 2.63 |
-| cs1bp, cs1bn | 25.36, 36.05 | 12.33, 12.33 |
-| cap, can | 25.38, 26.58 | 5.06, 5.06 |
-| cbp, cbn | 28.93, 28.50 | 6.49, 6.50 |
-| fa, fb | 5.20, 0.60 | 1.53, 1.08 |
-| na, nb | 7.85, 7.41 | 7.81, 7.81 |
+| pair | to vssa, first drawing (fF) | to vssa, mirrored (fF) | to vssa, mirrored, OTA1 at 40 fingers (fF) |
+|---|---|---|---|
+| tpp, tpn | 16.58, 20.48 | 6.61, 6.82 | 6.61, 6.82 |
+| vgp, vgn | 25.64, 30.84 | 15.39, 15.13 | 15.55, 15.28 |
+| y1p, y1n | 39.44, 36.55 | 26.58, 26.71 | 26.58, 26.71 |
+| oap, oan | 5.65, 5.42 | 2.63, 2.63 | 3.65, 3.65 |
+| cs1bp, cs1bn | 25.36, 36.05 | 12.33, 12.33 | 12.33, 12.33 |
+| cap, can | 25.38, 26.58 | 5.06, 5.06 | 5.06, 5.06 |
+| cbp, cbn | 28.93, 28.50 | 6.49, 6.50 | 6.49, 6.50 |
+| fa, fb | 5.20, 0.60 | 1.53, 1.08 | 1.62, 0.78 |
+| na, nb | 7.85, 7.41 | 7.81, 7.81 | 15.11, 15.11 |
 
 Every clock now couples equally to tpp and tpn and to vgp and vgn, to the printed 0.0001 fF
 (largest couplings p2eb 0.41 fF to each top plate, p1eb 0.41 fF, rstb 0.39 fF to each virtual
 ground). The first drawing's largest difference was 0.079 fF (p1b to tpn alone). What is left
 between the halves comes from the A B B A input pair, which is common-centroid and so cannot be a
-mirror image (vgp and vgn 0.26 fF apart, fa and fb 0.45 fF), and from the corridor of the array,
-where each pair changes level at the axis (tpp and tpn 0.21 fF apart).
+mirror image (vgp and vgn 0.26 fF apart, fa and fb 0.45 fF, 0.84 fF with the 24 um fingers of
+commit 5efe82a), and from the corridor of the array, where each pair changes level at the axis
+(tpp and tpn 0.21 fF apart).
 
 ## OTA2 against the capacitor table
 
-After the swing change and the new characterisation, the optimiser's continuous answer for OTA2
-is a 20.9 uA tail and a 42 fF load, just over the 8-finger step, so the table rounds it to
-12 fingers and 94 fF. The schematic keeps 8 fingers (20 uA) and 32 fF, about 4 % under the
-continuous answer on OTA2's time constant at ss_hot. Every OTA2 row is met with margin, and
-OTA2's settling is not a row of its own, so the table's rounding was not followed.
+With the CMFB sense capacitors counted (two units on each OTA2 output), the optimiser's
+continuous answer for OTA2 is a 28.0 uA tail and no load capacitor, which the table rounds to
+12 fingers. The schematic keeps 8 fingers (20 uA) and the 32 fF load that an earlier table asked
+for, and the capacitor table shows both. On the built values the optimiser gives OTA2 4.50 ns
+integrating at ss_hot, 1.5 times its 3 ns target, and the model benches simulate 5.37 ns. OTA2's
+settling is not a row of its own, its errors reach the input divided by int1's gain, and every
+OTA2 row is met with margin, so the table's answer was not followed.
 
 ## Offset bench
 
@@ -692,6 +696,46 @@ ff_cold against 5.1 at ss_cold, and with 1 fF added from each of its 79 internal
 9.6 and 5.1, so missing wire capacitance is not the reason. The cause is still open, and the
 ff_cold cost should be measured again when the clock generator is drawn.
 
+The same clock-generator run on commit 0295502 took 9.1 iterations a point at ff_cold, 8.7 at
+tt, 1.98 V, -40 C and at ff, 1.62 V, -40 C, and 5.1, 4.7 and 4.8 at ss_cold, at ff, 1.98 V,
+125 C and at tt, so the excess goes with the cold temperature in the faster processes, not
+with the supply. It is spread evenly over the run, counter and all, and the clock generator's
+twelve nfet_01v8_lvt devices swapped for nfet_01v8 left it as it was (9.2 at ff_cold). The cause
+is still open.
+
+The clean-clone run of commit 0295502, with OTA1 at 100 uA and the new settle_loop bench, ended
+`71 passed, 0 failed` after 12.7 minutes and 88.9 CPU-minutes. Three changes of that commit and
+the one before it bear on the time: the settle bench takes its final value from the same
+transient (0.014525 % against 0.01448 % at ss_hot in 0.7 of the CPU time), the start-up and
+late-clock decks allow 2 ns steps, which moved their figures by at most 0.3 mV at the four
+corners (2.17 against 2.05, 2.88 against 3.17, 2.46 against 2.47 and 6.15 against 6.15 mV for
+int1 at tt, ss_hot, ss_cold and ff_cold) in 0.76 of the CPU time, and settle_loop adds four runs
+of two whole-modulator transients of 2 us. The machine was fast on that day: the controller's
+flow took 68 CPU seconds against 192 in the run of 9cf2883. The benches that both runs made
+without a change in their decks (the OTA2 loop-gain benches, swing, model_sndr, dc_density,
+model_agree, selftest_tr, sampling and model_count) took 0.46 of their CPU time in 9cf2883's run,
+0.40 to 0.54 bench by bench, so on the machine of that day this run would have taken about
+190 CPU-minutes, over the budget of 180.
+
+| configuration | phase | bench | runs | CPU s a run, 0295502 | CPU min, 0295502 | CPU min, 9cf2883 |
+|---|---|---|---|---|---|---|
+| caudsm | spec | startup | 20 | 29 to 64 | 13.9 | 31.7 |
+| caudsm | spec | model_count | 36 | 12 to 37 | 11.7 | 25.7 |
+| caudsm | spec | selftest_tr | 4 | 70 to 336 | 9.2 | 20.4 |
+| caudsm | spec | sampling | 4 | 120 to 129 | 8.3 | 15.6 |
+| caudsm | spec | model_agree | 4 | 74 to 261 | 8.2 | 20.5 |
+| caudsm | spec | dc_density | 4 | 70 to 210 | 7.2 | 15.3 |
+| caudsm | spec | settle_loop | 4 | 66 to 86 | 5.1 | |
+| caudsm | spec | model_sndr | 4 | 52 to 67 | 3.8 | 8.6 |
+| caudsm | spec | startup_late_clock | 4 | 28 to 43 | 2.2 | 5.4 |
+| caudsm | spec | settle | 4 | 22 to 29 | 1.6 | 6.6 |
+| caudsm_int1 | spec | settle | 4 | 22 to 29 | 1.6 | 6.3 |
+| caudsm | spec | swing | 4 | 16 to 26 | 1.4 | 2.8 |
+| all runs | | | | | 84.6 | 180.5 |
+
+The table comes from `tclsh scripts/run_cost.tcl watch` during that run and `table` after it;
+the smaller benches are left out of it but counted in the total.
+
 ## dout taken on the falling edge
 
 This replaces the capture and the input delay described under "Self-test controller" above. The
@@ -1092,7 +1136,8 @@ The sense capacitors load OTA1's outputs, and the settle bench shows it. With fo
 and 0.077 % before, and 0.017 % at ss_hot on the schematic. The capacitor optimiser, given 265 fF
 of CMFB load a side in place of its 53 fF, asks for 90 uA in OTA1's tail in place of 50 uA to
 hold its 1.5 ns target (scripts/capopt_run.tcl on a copy of data/capopt_inputs.txt). Its inputs
-were not changed. Two units a side were also drawn and extracted, in a copy of commit d51fdaa
+were not changed then. They now count the sense capacitors, and OTA1 runs at the 100 uA that the
+optimiser asks for (see "Settling on the loop's own steps"). Two units a side were also drawn and extracted, in a copy of commit d51fdaa
 with sense_units 2 in layout/int1_caps.tcl and MF=2 in the schematic, and the four-unit column
 comes from the same commit (one `signoff sim` run a corner, int1 extracted, other cells
 schematic):
@@ -1123,6 +1168,82 @@ tt, and OTA2's from 62.1 to 94.9 MHz and from 60.4 to 88.0 MHz. OTA1's CM phase 
 from 82 to 96 degrees to 83 to 85 degrees, and OTA2's from 68 to 84 degrees to 75 to 82 degrees.
 The differential gain and phase margin barely moved (README, results table). The final CI run's figures are in the
 README.
+
+## Settling on the loop's own steps
+
+The settle bench takes one step: the first integrating phase after the common-mode reset, the
+input at +0.9 V and the DAC held at the other end, from y1 = 0 to 0.45 V differential. That step
+ends in the middle of OTA1's range, and the bench builds the integrators without the top cell's
+wires and the comparator. In the running loop the largest steps end near OTA1's swing: with
++0.855 V in (0.95 of full scale) the loop can take the step from 0.44 to 0.86 V differential in
+loop cycle 2. On the circuit of commit b23d484 that step missed the 0.2 % row at ss_hot.
+
+### The bench
+
+benches/settle_loop.sp runs the whole modulator as the top cell builds it. The DC input is
+applied in the last phase 2 of the reset, and the clock is held low from the first integrating
+phase whose output has passed 0.75 V differential 21 to 24 ns into the phase, so that phase runs
+on for the final value. It runs +0.855 V and -0.855 V, and the own row int1_settle_loop takes the
+worse. The bench finds the phase itself because the first decisions after the reset are made on
+y2 residues of about 50 uV: at ss_hot the largest step came in loop cycle 2, 3, 9, 10 or 11,
+depending on the sign, on whether the input was there during the reset and on the circuit. With
+the input there during the reset the largest steps in the first 16 cycles ended at 0.78 V. On the
+circuit of b23d484 (int1 extracted, one run a corner):
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| settle_loop, worse sign (%) | 0.029 | 0.247 | 0.131 | 0.022 |
+| step of the worse sign (V differential) | -0.37 to -0.79 | 0.44 to 0.86 | -0.44 to -0.87 | -0.46 to -0.86 |
+
+With the input there during the reset the same circuit read 0.211 to 0.220 % at ss_hot on steps
+that ended at 0.78 V, so the row would have caught the fault either way.
+
+### The cause
+
+At ss_hot the error of the 0.44 to 0.86 V step fell by half every 2 ns from 10 ns on, a time
+constant of 2.9 ns, after about 8 ns of slewing in which the DAC kick held the virtual grounds
+0.39 V apart (waveform of the settle_loop case, commit b23d484). The datasheet's model table of
+that time gave 2.92 ns for OTA1 integrating at ss_hot, against the capacitor optimiser's 1.44 ns.
+The optimiser's output load counted one CMFB refresh capacitor a side and left out the fixed sense
+capacitors, four units (212 fF) on each OTA1 output and two on each OTA2 output, which load both
+phases. Its int1 wiring inputs also came from the first drawing.
+
+### The fix
+
+The optimiser now takes the sense capacitors as inputs (sense1 and sense2 in
+data/capopt_inputs.txt), the int1 wiring is read from the mirrored extraction (each net's wiring
+to everything but the other plate of its own capacitor, y1 with the top cell's 15 fF), and the
+OTA characterisation was made again on the built OTA. With the sense capacitors alone counted it
+asked for 36 tail fingers. The first cut had 36, and its own extraction put 36 fF on each OTA
+output in place of 20 fF, which moved the answer to 40 fingers (100 uA, a continuous 93.0 uA).
+Every OTA1 device went to 40 fingers at the same density, the input pair to two 24 um fingers a
+side, in the schematic and in the drawn cell (now 147.5 x 168.9 um). The capacitors did not change.
+The capacitor table now reads the built values from the schematics beside the chosen ones, and
+its OTA1 time constant at ss_hot, 1.43 ns integrating, is within a fifth of the 1.69 ns that the
+model benches simulate.
+
+In the clean-clone CI run of commit 0295502, int1_settle_loop reads 0.016 to 0.029 % and
+int1_settle 0.011 to 0.019 % over the four corners, so the 0.05 % stretch row is met at every
+corner. What is left at 25 ns is a slow part of about 0.02 % whose cause was not looked into.
+
+### What it cost
+
+- Power rose from 0.473 to 0.646 mW at tt.
+- OTA1's phase margin at ff_cold fell from 76.2 to 68.8 degrees in phase 1 and from 78.4 to
+  71.1 in phase 2, as the crossover rose to 165 MHz. The optimiser's bound puts it at 173 MHz
+  against 202 MHz.
+- The sink gates doubled with the current. At the release of the reset cmfb settles 3.8 mV below
+  vbcm at ff_cold, and the charge for that move comes out of the sense capacitors, multiplied by
+  1 + Cg/Cs. The late-clock start-up row went from 11.3 to 15.6 mV at ff_cold, and 8 mismatch
+  samples at ff_cold outside CI (commit 5efe82a, `signoff sim` with a sampled copy of the row)
+  read 2.2 to 21.7 mV, one of them over 20 mV, against 6.5 to 16.8 mV before. That bench has no
+  sampled row. Two remedies were not tried: removing the replica's systematic 3.8 mV at ff_cold,
+  which is also the steady output CM error after the release, and holding each OTA in a follower
+  for the last cycles of the reset.
+- The folding nodes fa and fb, on the longer input fingers, are 0.84 fF apart in capacitance to
+  vssa, against the 1 fF of the own row int1_pair_vssa (0.45 fF before).
+- The planted cascode fault still fails ota1_ph1_gain only at ss_hot (58.9 dB on the patched
+  copy), and the input-finger fault gives 55 to 67 mV of offset and counts of 544 to 550.
 
 ## OTA benches at the circuit's own common mode
 
