@@ -200,7 +200,7 @@ Other targets:
 | vinp, vinn | in | 0.9 +- 0.45 V | driven through 500 ohm a side in the benches |
 | vrefp, vrefn | in | 1.35 V, 0.45 V | 20 ohm and 1 nF off chip |
 | vcm | in | 0.90 V | input common mode, self-test short, C2b reference |
-| vcmi | in | 0.70 V (0.65 to 0.75 V) | OTA input and output common mode, top plates (see the design notes) |
+| vcmi | in | 0.70 to 0.75 V (0.70 V nominal) | OTA input and output common mode, top plates (see the design notes) |
 | ibias | in | 20 uA | sunk by an NMOS diode |
 | clk | in | 16 MHz, 50 % | phase 1 while high |
 | en | in | logic | low: bias off; after it rises, 12 cycles of common-mode reset |

@@ -28,7 +28,7 @@ in Magic and every figure that involves it comes from its extracted layout.
 | vinp, vinn | in | 0.9 +- 0.45 V | differential input, +-0.9 V full scale | Cs1 (106 fF a side) is charged from the previous DAC level to the input in every phase 1, up to 95 fC a side a cycle. Average 0.06 and 0.05 uA out of vinp and vinn at +0.45 V. A source of 500 ohm a side meets the sampling_input row. |
 | vrefp, vrefn | in | 1.35 V, 0.45 V | DAC references | Cs1 and C2b (159 fF a side) switch onto them in every phase 2. Average 2.2 uA into vrefp and 2.0 uA out of vrefn at +0.45 V. Drive each through at most 20 ohm with 1 nF to vssa off chip, as the benches do. |
 | vcm | in | 0.90 V | input common mode, self-test short, C2b reference | C2b's return and the self-test short, 0.04 uA average out of the pin. Same source as the references. |
-| vcmi | in | 0.70 V (0.65 to 0.75 V) | OTA common mode and top plates | Top-plate and reset switches and the bias replica, 0.26 uA average. Same source as the references. |
+| vcmi | in | 0.70 to 0.75 V (0.70 V nominal) | OTA common mode and top plates | Top-plate and reset switches and the bias replica, 0.26 uA average. Same source as the references. |
 | ibias | in | 20 uA | bias current | Sunk by an NMOS diode (16/1 um). While en is low a 1/0.15 um NMOS shorts the pin to vssa, so the current source must tolerate 0 V. |
 | clk | in | 16 MHz, 46 to 54 % duty | phase 1 while high, phase 2 while low | Gates of 41.5 um total width (0.15 um long) in the clock generator's input stage, an estimate of 60 to 80 fF. The benches drive it through 50 ohm with 0.2 ns edges. |
 | en | in | logic | low: bias off; after it rises, 12 cycles of common-mode reset | One small inverter in the clock generator and one in the bias cell. |
@@ -66,7 +66,7 @@ modulator:
 | temperature | -40 to 125 C |
 | clock | 16 MHz, 46 to 54 % duty, edges of 0.2 ns through 50 ohm in the benches |
 | input source impedance | 500 ohm a side in the benches |
-| vcmi | 0.65 to 0.75 V |
+| vcmi | 0.70 to 0.75 V (0.70 V nominal) |
 
 The signed-off corners are tt (1.80 V, 27 C), ss_hot (ss, 1.62 V, 125 C), ss_cold (ss, 1.62 V,
 -40 C) and ff_cold (ff, 1.98 V, -40 C), with the kit's high resistors and capacitors at the slow

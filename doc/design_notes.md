@@ -316,9 +316,14 @@ settle --at vcmi_level=...` and the same for startup with signoff/caudsm.toml).
 | 0.65 V | ss_cold | 0.038 % | 6.8 mV | 4.9 mV |
 | 0.75 V | ss_cold | 0.095 % | 15.5 mV | 3.7 mV |
 
-Every figure holds its row's limit (0.2 % and 20 mV), so the README gives 0.65 to 0.75 V. Above
-0.75 V the int1 common-mode error grows toward its limit, and the top-plate switches move toward
-the dead zone.
+Every figure holds its row's limit (0.2 % and 20 mV). At 0.65 V the OTAs' DC gain falls below the
+60 dB row at ss_cold, so the range starts at 0.70 V. The loop-gain benches at ss_cold on commit
+9b5dd80 (`signoff sim signoff/caudsm.toml ota1_ph1 --corner ss_cold --at vcmi_level=0.65,0.7`,
+and the same for the other three) read 58.8 and 58.9 dB for OTA1 on phases 1 and 2 and 59.3 and
+59.2 dB for OTA2 at 0.65 V, against 62.0, 62.0, 62.6 and 62.6 dB at 0.70 V. The output common mode
+follows vcmi down, and the NMOS cascodes and sinks lose their headroom at the slow, cold corner.
+Above 0.75 V the int1 common-mode error grows toward its limit, and the top-plate switches move
+toward the dead zone.
 
 ## Crossed corners
 
