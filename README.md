@@ -155,10 +155,12 @@ ended `71 passed, 0 failed` after 12.7 minutes and took 88.9 CPU-minutes (user p
 `time bash .ci/run`), against the 30 minutes and 180 CPU-minutes that the whole of CI should take.
 The same machine is not steady, and this run found it fast: the controller's flow, which no
 change touched, took 68 CPU seconds, against 136 in the run of e90aeac and 192 in the run of
-9cf2883, which took 26.4 minutes and 186.0 CPU-minutes. Scaled by the benches that both runs
-made unchanged (0.45 to 0.55 of their CPU time in 9cf2883's run), the run of 0295502 would have
-taken about 160 to 195 CPU-minutes on the machine of that day. The design notes ("CI time") give
-the CPU time of every bench in these runs.
+9cf2883, which took 26.4 minutes and 186.0 CPU-minutes. The benches whose decks both runs shared
+took 0.46 of their CPU time in 9cf2883's run (0.40 to 0.54 bench by bench), so on the machine of
+that day the run of 0295502 would have taken about 190 CPU-minutes, over the budget. A clean-clone
+run of commit 2b53f29, whose changes after 0295502 are the settling plot's scripts and documents,
+ended the same way with the same figures after 13.6 minutes and 98.6 CPU-minutes. The design
+notes ("CI time") give the CPU time of every bench in these runs.
 
 Run alone on the otherwise idle 8-core machine, the density run at tt took 121 CPU-seconds in
 ngspice for its 163 cycles, 0.74 s a cycle (the run folder of `signoff sim signoff/caudsm.toml
